@@ -1,0 +1,34 @@
+# demi-droop build
+
+SHELL := /bin/bash
+export TMPDIR := /tmp
+
+CELLS := ddr_divider_pair ddr_vi_pair ddr_vco_pair ddr_dff ddr_array ddr_cout
+SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
+NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
+
+.PHONY: all netlists check clean
+
+all: netlists cosim
+
+include mk/ctrl.mk
+
+# Netlist leaf cells
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -q -x -n -s --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o $(@D) $<
+	@test -s $@
+
+# Run own tests, then sign off every configuration
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+check: all ctrl-selftest
+	@for config in $(CONFIGS); do \
+	    echo "check: signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

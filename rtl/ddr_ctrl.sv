@@ -1,0 +1,277 @@
+// Digital LDO controller
+
+module ddr_ctrl #(
+  parameter int G_MAX = 64,   // Q0.10 below 1024, a sixteenth of the code per quarter
+  parameter int P_KNEE = 6,   // beat period in cycles where g starts to fall
+  parameter int KP = 2048     // proportional gain in Q.8 unit-cycles, 8 unit-cycles
+) (
+  input  logic       clk,
+  input  logic       pd,
+  input  logic       a,
+  input  logic       b,
+  input  logic [6:0] preset,
+  output logic [6:0] seg,
+  output logic [3:0] bin,
+  output logic       dither
+);
+
+  localparam int GAP_MAX = 63;
+  localparam int PERIOD_MAX = 64;
+
+  // Gain table, one 10-bit entry per gap
+  // The quarter width is given in tenths of a beat, so P = 10 * gap / tenths.
+  function automatic logic [64*10-1:0] gain_table(input int tenths);
+    logic [64*10-1:0] table_bits;
+    longint numerator, denominator;
+    logic [9:0] gain;
+    table_bits = '0;
+    for (int gap = 0; gap < 64; gap++) begin
+      if (10 * gap <= P_KNEE * tenths) begin
+        gain = 10'(G_MAX);
+      end else if (10 * gap > PERIOD_MAX * tenths) begin
+        gain = '0;
+      end else begin
+        numerator = longint'(G_MAX) * P_KNEE * P_KNEE * tenths * tenths;
+        denominator = 100 * longint'(gap) * gap;
+        gain = 10'((2 * numerator + denominator) / (2 * denominator));
+      end
+      table_bits[gap*10 +: 10] = gain;
+    end
+    return table_bits;
+  endfunction
+
+  localparam logic [64*10-1:0] GAIN_NARROW = gain_table(2);
+  localparam logic [64*10-1:0] GAIN_WIDE = gain_table(3);
+  localparam logic [64*10-1:0] GAIN_DOUBLE = gain_table(5);
+
+  // Longest gap with P <= 64
+  localparam logic [5:0] LIMIT_NARROW = 6'(PERIOD_MAX * 2 / 10);
+  localparam logic [5:0] LIMIT_WIDE = 6'(PERIOD_MAX * 3 / 10);
+  localparam logic [5:0] LIMIT_DOUBLE = 6'(PERIOD_MAX * 5 / 10);
+
+  // Proportional tables by gap, rounded to nearest
+  // The decay tables are indexed by the gap register and hold the term for the running gap,
+  // which is one more. Their entries are 0 wherever the timeout is set, so p needs no
+  // timeout gate.
+  localparam int PROPORTIONAL_MAX = (KP * 5 + 5) / 10;
+  localparam int PROPORTIONAL_BITS = PROPORTIONAL_MAX > 32767 ? 15
+                                   : PROPORTIONAL_MAX < 2 ? 1 : $clog2(PROPORTIONAL_MAX + 1);
+
+  function automatic logic [64*PROPORTIONAL_BITS-1:0] proportional_table(input int tenths,
+                                                                           input int shift);
+    logic [64*PROPORTIONAL_BITS-1:0] table_bits;
+    int count;
+    longint value;
+    table_bits = '0;
+    for (int gap = 0; gap < 64; gap++) begin
+      count = gap + shift < 1 ? 1 : gap + shift;
+      if (10 * count > PERIOD_MAX * tenths) begin
+        value = 0;
+      end else begin
+        value = (2 * longint'(KP) * tenths + 10 * count) / (20 * count);
+        if (value > (1 << PROPORTIONAL_BITS) - 1) value = (1 << PROPORTIONAL_BITS) - 1;
+      end
+      table_bits[gap*PROPORTIONAL_BITS +: PROPORTIONAL_BITS] = PROPORTIONAL_BITS'(value);
+    end
+    return table_bits;
+  endfunction
+
+  localparam logic [64*PROPORTIONAL_BITS-1:0] FRESH_NARROW = proportional_table(2, 0);
+  localparam logic [64*PROPORTIONAL_BITS-1:0] FRESH_WIDE = proportional_table(3, 0);
+  localparam logic [64*PROPORTIONAL_BITS-1:0] FRESH_DOUBLE = proportional_table(5, 0);
+  localparam logic [64*PROPORTIONAL_BITS-1:0] DECAY_NARROW = proportional_table(2, 1);
+  localparam logic [64*PROPORTIONAL_BITS-1:0] DECAY_WIDE = proportional_table(3, 1);
+
+  logic [1:0]  wake;
+  logic        running;
+  logic [1:0]  last_state;
+  logic [5:0]  gap;
+  logic        timeout;
+  logic        rising;
+  logic        soft_start;
+  logic [14:0] accumulator;
+  logic [7:0]  residue;
+  logic [PROPORTIONAL_BITS-1:0] proportional;
+  logic        proportional_up;
+  logic [7:0]  fraction;
+
+  logic [1:0]  position, last_position, delta;
+  logic        change, single, double, up, reversal, narrow, hold;
+  logic [5:0]  gap_next, gap_two;
+  logic        timeout_next;
+  logic [5:0]  limit;
+  logic [6:0]  code, multiplicand;
+  logic        after_change;
+  logic [9:0]  gain_ahead_single, gain_ahead_double;
+  logic [9:0]  gain_next_single, gain_next_double;
+  logic [16:0] product_single, product_double;
+  logic [14:0] step_ahead_single, step_ahead_double;
+  logic [16:0] fresh_single, fresh_double;
+  logic [15:0] step_single, step_double;
+  logic        move;
+  logic [14:0] up_single, down_single, up_double, down_double;
+  logic [14:0] accumulator_next;
+  logic [PROPORTIONAL_BITS-1:0] proportional_fresh, proportional_decay, proportional_next;
+  logic        proportional_up_next;
+  logic [15:0] proportional_step;
+  logic [14:0] applied_next;
+  logic [6:0]  code_next;
+  logic [8:0]  modulator;
+
+  function automatic logic [14:0] add_clamped(input logic [14:0] value, input logic [15:0] step);
+    logic [16:0] sum = {2'b00, value} + {1'b0, step};
+    return |sum[16:15] ? 15'h7fff : sum[14:0];
+  endfunction
+
+  function automatic logic [14:0] subtract_clamped(input logic [14:0] value, input logic [15:0] step);
+    logic [16:0] difference = {2'b00, value} - {1'b0, step};
+    return difference[16] ? 15'h0000 : difference[14:0];
+  endfunction
+
+  // Release pd on clk
+  always_ff @(posedge clk or posedge pd) begin
+    if (pd) wake <= 2'b00;
+    else    wake <= {wake[0], 1'b1};
+  end
+
+  assign running = wake[1];
+
+  // Decode quarter position: 10, 11, 01, 00 -> 0, 1, 2, 3
+  assign position = {~a, ~(a ^ b)};
+  assign last_position = {~last_state[1], ~(last_state[1] ^ last_state[0])};
+  assign delta = position - last_position;
+
+  assign change = delta != 2'd0;
+  assign single = delta[0];
+  assign double = delta == 2'd2;
+  assign up = delta == 2'd3;
+  assign reversal = single && (up != rising);
+
+  // Count cycles in the present state
+  assign gap_next = change ? 6'd1 : (gap == 6'(GAP_MAX) ? gap : gap + 6'd1);
+  assign timeout_next = !change && (timeout ||
+                        gap_next > (a ^ b ? LIMIT_NARROW : LIMIT_WIDE));
+
+  // Check the deadband for the quarter just left
+  assign narrow = last_state[1] ^ last_state[0];
+  assign limit = double ? LIMIT_DOUBLE : narrow ? LIMIT_NARROW : LIMIT_WIDE;
+  assign hold = timeout || gap > limit;
+
+  // Scale step by the code, floored at 4 units
+  assign code = accumulator[14:8];
+  assign multiplicand = code < 7'd4 ? 7'd4 : code;
+
+  // Compute the step ahead of the change
+  // The gain is looked up two edges ahead and the product one edge ahead, each assuming no
+  // change in between. Where a change intervened, the gap is 1 or 2 and the gain is a
+  // constant, so the law stays exact and no multiplier sits in front of the adders.
+  assign gap_two = gap >= 6'(GAP_MAX - 1) ? 6'(GAP_MAX) : gap + 6'd2;
+  assign after_change = gap <= 6'd1;
+
+  assign gain_next_single = !after_change ? gain_ahead_single
+                          : narrow ? GAIN_NARROW[2*10 +: 10] : GAIN_WIDE[2*10 +: 10];
+  assign gain_next_double = after_change ? GAIN_DOUBLE[2*10 +: 10] : gain_ahead_double;
+  assign product_single = 17'(multiplicand) * 17'(gain_next_single);
+  assign product_double = 17'(multiplicand) * 17'(gain_next_double);
+
+  assign fresh_single = 17'(multiplicand) * 17'(narrow ? GAIN_NARROW[1*10 +: 10]
+                                                       : GAIN_WIDE[1*10 +: 10]);
+  assign fresh_double = 17'(multiplicand) * 17'(GAIN_DOUBLE[1*10 +: 10]);
+
+  assign step_single = soft_start ? 16'h0100
+                     : {1'b0, after_change ? fresh_single[16:2] : step_ahead_single};
+  assign step_double = soft_start ? 16'h0200
+                     : {after_change ? fresh_double[16:2] : step_ahead_double, 1'b0};
+
+  // Add every candidate step with saturation
+  assign up_single = add_clamped(accumulator, step_single);
+  assign down_single = subtract_clamped(accumulator, step_single);
+  assign up_double = add_clamped(accumulator, step_double);
+  assign down_double = subtract_clamped(accumulator, step_double);
+
+  // Pick the step from the change
+  assign move = running && change && !reversal && !hold;
+  assign accumulator_next = !move ? accumulator
+                          : double ? (rising ? up_double : down_double)
+                          : (up ? up_single : down_single);
+
+  // Latch p at a step, then let it decay
+  assign proportional_fresh = double ? FRESH_DOUBLE[gap*PROPORTIONAL_BITS +: PROPORTIONAL_BITS]
+                            : narrow ? FRESH_NARROW[gap*PROPORTIONAL_BITS +: PROPORTIONAL_BITS]
+                            : FRESH_WIDE[gap*PROPORTIONAL_BITS +: PROPORTIONAL_BITS];
+  assign proportional_decay = narrow ? DECAY_NARROW[gap*PROPORTIONAL_BITS +: PROPORTIONAL_BITS]
+                            : DECAY_WIDE[gap*PROPORTIONAL_BITS +: PROPORTIONAL_BITS];
+
+  assign proportional_next = soft_start ? '0
+                           : change ? (move ? proportional_fresh : '0)
+                           : (proportional_decay < proportional ? proportional_decay : proportional);
+  assign proportional_up_next = move ? (double ? rising : up) : proportional_up;
+
+  // Apply p outside the accumulator
+  assign proportional_step = 16'(proportional_next);
+  assign applied_next = proportional_up_next ? add_clamped(accumulator_next, proportional_step)
+                                             : subtract_clamped(accumulator_next, proportional_step);
+
+  assign code_next = applied_next[14:8];
+  assign modulator = {1'b0, residue} + {1'b0, fraction};
+
+  // Track state from the first edge
+  always_ff @(posedge clk or posedge pd) begin
+    if (pd) begin
+      last_state <= 2'b00;
+      gap <= 6'd0;
+      timeout <= 1'b0;
+      gain_ahead_single <= '0;
+      gain_ahead_double <= '0;
+      step_ahead_single <= '0;
+      step_ahead_double <= '0;
+    end else begin
+      last_state <= {a, b};
+      gap <= gap_next;
+      timeout <= timeout_next;
+      gain_ahead_single <= narrow ? GAIN_NARROW[gap_two*10 +: 10] : GAIN_WIDE[gap_two*10 +: 10];
+      gain_ahead_double <= GAIN_DOUBLE[gap_two*10 +: 10];
+      step_ahead_single <= product_single[16:2];
+      step_ahead_double <= product_double[16:2];
+    end
+  end
+
+  // Step the code once awake
+  always_ff @(posedge clk or posedge pd) begin
+    if (pd) begin
+      accumulator <= '0;
+      rising <= 1'b1;
+      soft_start <= 1'b1;
+      proportional <= '0;
+      proportional_up <= 1'b1;
+      fraction <= '0;
+      residue <= '0;
+      seg <= '0;
+      bin <= '0;
+      dither <= 1'b0;
+    end else if (!running) begin
+      accumulator <= {preset, 8'h00};
+      rising <= 1'b1;
+      soft_start <= 1'b1;
+      proportional <= '0;
+      proportional_up <= 1'b1;
+      fraction <= '0;
+      residue <= '0;
+      seg <= '0;
+      bin <= '0;
+      dither <= 1'b0;
+    end else begin
+      accumulator <= accumulator_next;
+      if (single) rising <= up;
+      if (reversal) soft_start <= 1'b0;
+      proportional <= proportional_next;
+      proportional_up <= proportional_up_next;
+      fraction <= applied_next[7:0];
+      residue <= modulator[7:0];
+      for (int i = 0; i < 7; i++) seg[i] <= code_next >= 7'(16 * (i + 1));
+      bin <= code_next[3:0];
+      dither <= modulator[8];
+    end
+  end
+
+endmodule

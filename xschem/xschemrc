@@ -1,0 +1,7 @@
+# demi-droop xschem setup
+set XSCHEM_LIBRARY_PATH {}
+append XSCHEM_LIBRARY_PATH :${XSCHEM_SHAREDIR}/xschem_library/devices
+append XSCHEM_LIBRARY_PATH :$env(PDK_ROOT)/sky130A/libs.tech/xschem
+append XSCHEM_LIBRARY_PATH :[file dirname [info script]]
+set netlist_type spice
+set spiceprefix 1
