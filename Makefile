@@ -7,7 +7,7 @@ CELLS := ddr_divider_pair ddr_vi_pair ddr_vco_pair ddr_dff ddr_array ddr_cout
 SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
-.PHONY: all netlists check clean
+.PHONY: all netlists measure-test check clean
 
 all: netlists cosim
 
@@ -21,10 +21,14 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	xschem -q -x -n -s --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o $(@D) $<
 	@test -s $@
 
+# Test the measurement scripts on known waveforms
+measure-test:
+	tclsh tests/measure/run.tcl
+
 # Run own tests, then sign off every configuration
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-check: all ctrl-selftest
+check: all ctrl-selftest measure-test
 	@for config in $(CONFIGS); do \
 	    echo "check: signoff run $$config"; \
 	    signoff run $$config || exit 1; \

@@ -1,10 +1,10 @@
 demi-droop regulation at 5 mA
 
-.param preset_code=20 pd_release=20n
+.param preset_code=4 pd_release=20n
 .include loop_fixture.spice
 
 * load, ramped in after wake
-iload vout 0 pwl(0 0 0.5u 0 1u 5m)
+iload vout 0 pwl(0 0 0.1u 0 1.1u 5m)
 
 .tran 50p 6u
 

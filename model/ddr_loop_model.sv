@@ -79,6 +79,8 @@ module ddr_loop_model #(
     void'($value$plusargs("i_start=%f", i_start));
     void'($value$plusargs("i_end=%f", i_end));
     void'($value$plusargs("t_stop=%f", t_stop));
+    void'($value$plusargs("t_edge_start=%f", t_edge_start));
+    void'($value$plusargs("t_edge=%f", t_edge));
     void'($value$plusargs("vout_start=%f", vout));
     void'($value$plusargs("rest_phase=%f", rest_phase));
     void'($value$plusargs("preset=%d", preset_code));
