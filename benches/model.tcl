@@ -1,0 +1,112 @@
+# Loop model bench
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches lib figures.tcl]
+
+# Fail with a message
+proc fail {message} {
+    puts stderr "model: $message"
+    exit 1
+}
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER} {
+    if {![info exists env($name)]} {
+        fail "$name is not set; run this bench through signoff"
+    }
+}
+foreach tool {ngspice iverilog vvp timeout} {
+    if {[auto_execok $tool] eq ""} {
+        fail "$tool is not installed"
+    }
+}
+set work $env(SIGNOFF_DIR)
+
+# Run a bench deck on this corner's header and cells, and read its figures
+proc block_figures {bench names} {
+    global root work env
+    set handle [open [file join $root benches $bench.sp]]
+    set lines [split [read $handle] \n]
+    close $handle
+    set body [lsearch -all -inline -not -regexp [lrange $lines 1 end] {^\s*\.end\s*$}]
+    set deck [file join $work $bench.sp]
+    set handle [open $deck w]
+    puts $handle "* $bench for the loop model"
+    puts $handle ".include \"$env(SIGNOFF_HEADER)\""
+    puts $handle ".include \"$env(SIGNOFF_NETLIST)\""
+    puts $handle [join $body \n]
+    puts $handle ".end"
+    close $handle
+    puts "model: running $bench at $env(SIGNOFF_CORNER)"
+    if {[catch {exec timeout 900 ngspice -b $deck 2>@1} output]} {
+        fail "ngspice failed on $bench; see $deck.log"
+    }
+    set handle [open $deck.log w]
+    puts $handle $output
+    close $handle
+    if {[regexp -line {^(Error|ERROR).*$} $output line]} {
+        fail "$bench: $line"
+    }
+    if {[catch {figures::read $output $names} figures]} {
+        fail "$bench: $figures"
+    }
+    return $figures
+}
+
+# Characterise the blocks at this corner
+set front [block_figures ccorange {f0_mhz kvco_mhz_per_v fmin_ratio fmax_ratio iq_ua}]
+set lag [block_figures senselag {lag_small_ns}]
+set unit [block_figures unitres {unit_r_kohm}]
+
+# The 90 % time of a first-order lag is 2.3 time constants
+set arguments [list \
+    +vdd=$env(SIGNOFF_VDD) \
+    +f0=[expr {[dict get $front f0_mhz] * 1e6}] \
+    +kvco=[expr {[dict get $front kvco_mhz_per_v] * 1e6}] \
+    +fmin_ratio=[dict get $front fmin_ratio] \
+    +fmax_ratio=[dict get $front fmax_ratio] \
+    +tau_sense=[expr {[dict get $lag lag_small_ns] * 1e-9 / 2.303}] \
+    +r_unit=[expr {[dict get $unit unit_r_kohm] * 1e3}] \
+    +iq=[expr {[dict get $front iq_ua] * 1e-6}] \
+    +wave=[file join $work model]]
+puts "model: block figures $arguments"
+
+# Run the loop model on the load step
+puts "model: compiling the loop model"
+if {[catch {exec iverilog -g2012 -o [file join $work model.vvp] \
+        [file join $root model ddr_loop_model.sv] [file join $root rtl ddr_ctrl.sv] 2>@1} output]
+    && ![string match *sorry:* $output]} {
+    fail "iverilog: $output"
+}
+puts "model: running the 1 to 8 mA step"
+if {[catch {exec timeout 600 vvp -n [file join $work model.vvp] {*}$arguments 2>@1} output]} {
+    fail "vvp: $output"
+}
+
+# Measure the model's waveforms with the benches' own script
+set deck [file join $work measure.sp]
+set handle [open $deck w]
+puts $handle "* loop model figures"
+foreach part {vout input load} {
+    puts $handle ".include \"[file join $work model.$part.spice]\""
+}
+puts $handle "rvout vout 0 1k\nrinput input 0 1k\nrload load 0 1k"
+puts $handle ".tran 1n 6u"
+puts $handle ".control\nrun"
+puts $handle "let edge_at = 1u\nlet before_from = 0.9u\nlet final_from = 5u\nlet final_to = 6u\nlet band_share = 0.02"
+puts $handle "source [file join $root benches measure load_edge.ctl]"
+puts $handle "meas tran load_mean avg v(load) from=5u to=6u\nmeas tran input_mean avg v(input) from=5u to=6u"
+puts $handle "let efficiency_pct = 100 * load_mean / input_mean"
+puts $handle "echo \"droop_v = \$&droop_v\"\necho \"settle_us = \$&settle_us\"\necho \"efficiency_pct = \$&efficiency_pct\""
+puts $handle ".endc\n.end"
+close $handle
+if {[catch {exec timeout 300 ngspice -b $deck 2>@1} output] || [regexp -line {^(Error|ERROR).*$} $output]} {
+    fail "measuring the model's waveforms failed; see $deck"
+}
+if {[catch {figures::read $output {droop_v settle_us efficiency_pct}} figures]} {
+    fail $figures
+}
+
+# Report
+foreach name {droop_v settle_us efficiency_pct} {
+    puts "$name = [dict get $figures $name]"
+}
