@@ -7,7 +7,7 @@ CELLS := ddr_divider_pair ddr_vi_pair ddr_vco_pair ddr_dff ddr_array ddr_cout
 SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
-.PHONY: all netlists measure-test check clean
+.PHONY: all netlists measure-test figures-test check clean
 
 all: netlists cosim
 
@@ -25,10 +25,14 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 measure-test:
 	tclsh tests/measure/run.tcl
 
+# Test the figure reader of the command benches
+figures-test:
+	tclsh tests/model/figures_test.tcl
+
 # Run own tests, then sign off every configuration
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-check: all ctrl-selftest measure-test
+check: all ctrl-selftest measure-test figures-test
 	@for config in $(CONFIGS); do \
 	    echo "check: signoff run $$config"; \
 	    signoff run $$config || exit 1; \
