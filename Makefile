@@ -7,9 +7,9 @@ CELLS := ddr_divider_pair ddr_vi_pair ddr_vco_pair ddr_dff ddr_array ddr_cout
 SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
-.PHONY: all netlists measure-test figures-test check clean
+.PHONY: all netlists measure-test figures-test netlist-test check clean
 
-all: netlists cosim
+all: netlists cosim ctrl-cells
 
 include mk/ctrl.mk
 
@@ -29,10 +29,14 @@ measure-test:
 figures-test:
 	tclsh tests/model/figures_test.tcl
 
+# Test the gate netlist converter
+netlist-test:
+	tclsh tests/netlist/cells_test.tcl
+
 # Run own tests, then sign off every configuration
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-check: all ctrl-selftest measure-test figures-test
+check: all ctrl-selftest measure-test figures-test netlist-test
 	@for config in $(CONFIGS); do \
 	    echo "check: signoff run $$config"; \
 	    signoff run $$config || exit 1; \

@@ -16,7 +16,7 @@ CTRL_KP ?=
 CTRL_DEFINES := $(if $(CTRL_KP),-DCTRL_KP=$(CTRL_KP))
 CTRL_OUT := $(CTRL_BUILD)$(if $(CTRL_KP),/kp$(CTRL_KP))
 
-.PHONY: ctrl-test ctrl-verilator ctrl-icarus ctrl-reset ctrl-sweep ctrl-selftest ctrl-synth cosim cosim-smoke
+.PHONY: ctrl-cells ctrl-test ctrl-verilator ctrl-icarus ctrl-reset ctrl-sweep ctrl-selftest ctrl-synth cosim cosim-smoke
 
 ctrl-test: ctrl-verilator ctrl-icarus ctrl-reset ctrl-sweep
 
@@ -83,3 +83,13 @@ cosim-smoke: build/cosim/ddr_ctrl_cosim.so
 	cd $(CTRL_BUILD)/smoke && timeout $(CTRL_TIMEOUT) ngspice -b cosim_smoke.sp > cosim_smoke.log 2>&1
 	@grep -E "^(code|ck_to_enable_ns|cosim_smoke) = " $(CTRL_BUILD)/smoke/cosim_smoke.log
 	@grep -q "^cosim_smoke = pass" $(CTRL_BUILD)/smoke/cosim_smoke.log
+
+# Map to kit cells for the power-down bench
+build/ctrl/ddr_ctrl_cells.v: $(CTRL_RTL) scripts/ctrl_cells.tcl
+	@mkdir -p $(@D)
+	yosys -q -c scripts/ctrl_cells.tcl -- $@ > $(@D)/ctrl_cells.log 2>&1 || { tail -n 30 $(@D)/ctrl_cells.log; exit 1; }
+
+build/ctrl/ddr_ctrl_kit.spice: build/ctrl/ddr_ctrl_cells.v scripts/cells_to_spice.tcl
+	tclsh scripts/cells_to_spice.tcl $< $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice $@
+
+ctrl-cells: build/ctrl/ddr_ctrl_kit.spice
