@@ -7,7 +7,7 @@ CELLS := ddr_divider_pair ddr_vi_pair ddr_vco_pair ddr_dff ddr_array ddr_cout
 SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
-.PHONY: all netlists measure-test figures-test netlist-test check clean
+.PHONY: all netlists measure-test figures-test netlist-test senselag-test check clean
 
 all: netlists cosim ctrl-cells
 
@@ -33,10 +33,14 @@ figures-test:
 netlist-test:
 	tclsh tests/netlist/cells_test.tcl
 
+# Test the sense lag measurement on an ideal ring pair
+senselag-test:
+	tclsh tests/senselag/known_answer.tcl
+
 # Run own tests, then sign off every configuration
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-check: all ctrl-selftest measure-test figures-test netlist-test
+check: all ctrl-selftest measure-test figures-test netlist-test senselag-test
 	@for config in $(CONFIGS); do \
 	    echo "check: signoff run $$config"; \
 	    signoff run $$config || exit 1; \

@@ -47,19 +47,20 @@ cclock_load ck_ref 0 10f
 save v(ck_ref) v(tap0) v(half)
 tran 50p 1100n 0 50p
 
-* Count rising edges
+* Count rising edges, rounding away the error of the mean
 let above = v(tap0) gt v(half)
 let last = length(above) - 1
-let out_count = mean(above[1,last] gt above[0,last - 1])*last - 1
+let out_count = floor(mean(above[1,last] gt above[0,last - 1])*last + 0.5) - 1
 let above = v(ck_ref) gt v(half)
-let ref_count = mean(above[1,last] gt above[0,last - 1])*last - 1
+let ref_count = floor(mean(above[1,last] gt above[0,last - 1])*last + 0.5) - 1
 let out_count = out_count - (out_count - 400)*(out_count gt 400)
 let ref_count = ref_count - (ref_count - 400)*(ref_count gt 400)
 echo "senselag: $&out_count OUT edges, $&ref_count REF edges"
 
-* Time every rising edge
-let out_edges = vector(out_count)
-let ref_edges = vector(ref_count)
+* Time every rising edge. Each vector keeps a spare entry, because ngspice
+* crashed (munmap_chunk) filling an exactly sized one after some 390 measures.
+let out_edges = vector(out_count + 1)
+let ref_edges = vector(ref_count + 1)
 let index = 0
 while index lt out_count
   let rise = index + 1

@@ -133,6 +133,9 @@ foreach side {ref out} {
         poly R${side}$k [lindex $nets $k] [lindex $nets [expr {$k + 1}]] 81.5 "80 kohm, 2.5 uA at 1.40 V"
     }
     nmos Mfoot_$side foot_$side pdb vss 1 0.5 "1/0.5: 2 kohm on, low leakage off"
+
+    group "Divider compensation, $side side"
+    mim Ctop_$side $top div_$side 4 "4 units, 87 fF: 4/3 of the 65 fF of converter gate and ladder on the tap" 3.15
 }
 sheet_end
 
@@ -146,26 +149,37 @@ group "Power-down inverter"
 pmos Mpd_p pdb pd vin 1 0.15 "1/0.15: drives the four foot switches"
 nmos Mpd_n pdb pd vss 0.5 0.15 "0.5/0.15"
 
-group "Ceiling bias: a quarter of the REF rise current into an NMOS diode"
-pmos Mcopy_bias bias_n head_ref vin 2 1 "one 2/1 unit: 0.1 I0ref"
+group "Ceiling bias: 0.1 I0ref into an NMOS diode"
+pmos Mcopy_bias bias_n head_ref vin 1 0.5 "one 1/0.5 unit: 0.1 I0ref"
 nmos Mbias bias_n bias_n vss 1 2 "1/2 unit"
+
+group "Catch bias: keeps each excess diode just below conduction"
+pmos Mfeed_catch catch head_ref vin 1 0.5 "one unit: 0.1 I0ref"
+nmos Mlevel_catch catch catch catch_mid 0.5 0.5 "10 catch units" 10
+nmos Mlevel_excess catch_mid catch_mid vss 1 2 "10 excess units: each excess diode idles about 0.1 V below its level at the ceiling" 10
 
 foreach side {ref out} {
     group "Converter, $side side: the head carries what exceeds the floor"
     nlvt Mconv_$side head_$side div_$side source_$side 3 4 "3/4 lvt: strong inversion, I0 9 uA at 0.80 V with a flat corner spread"
     poly Rdeg_$side source_$side degen_$side 3 "3.7 kohm: light, so Gm/I stays near 4.8 /V"
     nmos Mfoot_$side degen_$side pdb vss 2 0.15 "2/0.15: 0.3 kohm on"
-    pmos Mrise_$side head_$side head_$side vin 2 1 "4 units: rise diode, 0.4 I0" 4
-    pmos Mfloor_$side head_$side head_ref vin 2 1 "6 units: floor, 0.6 I0ref" 6
+    pmos Mrise_$side head_$side head_$side vin 1 0.5 "4 units: rise diode, 0.4 I0, short for a fast head" 4
+    if {$side eq "ref"} {
+        pmos Mfloor_ref head_ref head_ref vin 1 0.5 "6 units: floor, 0.6 I0ref" 6
+    } else {
+        pmos Mfloor_out floor_out head_ref vin 1 0.5 "6 units: floor, 0.6 I0ref" 6
+        nmos Mthrottle_out floor_out vin head_out 0.5 0.25 "12 units: follower from VIN, stops the head about 0.2 V above rest" 12
+    }
 
     group "Ceiling, $side side: excess of the rise over 0.8 I0ref"
-    pmos Mcopy_ceil_$side ceil_$side head_$side vin 2 1 "1 unit: a quarter of the rise"
+    pmos Mcopy_ceil_$side ceil_$side head_$side vin 1 0.5 "1 unit: a quarter of the rise"
     nmos Mceil_$side ceil_$side bias_n vss 1 2 "2 units: twice the bias diode" 2
-    nmos Mexcess_$side ceil_$side ceil_$side vss 1 2 "1 unit: excess diode, cut off below the ceiling"
+    nmos Mexcess_$side ceil_$side ceil_$side vss 1 2 "1 unit: excess diode, idle below the ceiling"
+    nmos Mcatch_$side vin catch ceil_$side 0.5 0.5 "one catch unit: feeds the ceiling sink below the ceiling"
 
     group "Output, $side side: floor plus rise less excess"
-    pmos Mfloor_out_$side i_$side head_ref vin 2 1 "6 units: floor copy" 6
-    pmos Mrise_out_$side i_$side head_$side vin 2 1 "4 units: rise copy" 4
+    pmos Mfloor_out_$side i_$side head_ref vin 1 0.5 "6 units: floor copy" 6
+    pmos Mrise_out_$side i_$side head_$side vin 1 0.5 "4 units: rise copy" 4
     nmos Mexcess_out_$side i_$side ceil_$side vss 1 2 "4 units: four times the excess" 4
 }
 sheet_end
@@ -187,19 +201,19 @@ nmos Mpd_n pdb pd vss 0.42 0.15 "minimum"
 
 foreach side {ref out} {
     group "Bias, $side ring"
-    nmos Mdiode_$side i_$side i_$side vss 1 1 "1/1: input diode, same L as the sinks"
-    nmos Mmirror_$side bias_p_$side i_$side vss 1 1 "1/1: same as the diode"
-    pmos Mbias_$side bias_p_$side bias_p_$side vin 3 0.5 "3/0.5: PMOS diode, same L as the sources"
+    nmos Mdiode_$side i_$side i_$side vss 0.75 0.75 "0.75/0.75: input diode, same L as the sinks, sets the ring's matching"
+    nmos Mmirror_$side bias_p_$side i_$side vss 0.75 0.75 "2 units: twice the input, which halves the PMOS diode's delay" 2
+    pmos Mbias_$side bias_p_$side bias_p_$side vin 2.1 0.35 "2 units of 2.1/0.35: PMOS diode, same L as the sources" 2
 
     for {set k 0} {$k < 5} {incr k} {
         set input ${side}_$k
         set output ${side}_[expr {($k + 1) % 5}]
         group "Stage $k, $side ring: $input to $output"
-        pmos Mtop_${side}$k top_${side}$k bias_p_$side vin 23 0.5 "23/0.5: 6.3 x the PMOS diode current, sets the rising edge"
+        pmos Mtop_${side}$k top_${side}$k bias_p_$side vin 16 0.35 "16/0.35: 7.6 x the input current, sets the rising edge"
         pmos Mup_${side}$k $output $input top_${side}$k 4 0.15 "4/0.15: strong, so the starve device sets the edge"
         nmos Mdown_${side}$k $output $input bottom_${side}$k 2 0.15 "2/0.15"
-        nmos Mbottom_${side}$k bottom_${side}$k i_$side vss 5.4 1 "5.4/1: 6.3 x the input diode current, sets the falling edge"
-        mim Cnode_${side}$k $output vss 1 "3 x 3 um, 20 fF: sets f0" 3
+        nmos Mbottom_${side}$k bottom_${side}$k i_$side vss 4.05 0.75 "4.05/0.75: 5.4 x the input current, sets the falling edge"
+        mim Cnode_${side}$k $output vss 1 "2.55 x 2.55 um, 15 fF: sets f0 near 160 MHz, for KVCO margin at ss and 85 C" 2.55
         wire_load Cwire_${side}$k $output 2f
         if {($k + 1) % 5 % 2} {
             pmos Mhold_${side}$k $output pdb vin 0.42 0.15 "minimum, holds the node high in power-down"
@@ -212,7 +226,7 @@ foreach side {ref out} {
     for {set bit 0} {$bit < 4} {incr bit} {
         set units [expr {1 << $bit}]
         set width [expr {0.42 * $units}]
-        mim Ctrim_${side}$bit ${side}_4 plate_${side}$bit $units "$units units, 2.65 fF each"
+        mim Ctrim_${side}$bit ${side}_4 plate_${side}$bit $units "$units units of 1.3 x 1.3 um, 4.2 fF each: a 1.8 % step, so the range covers the mismatch" 1.3
         nmos Mtrim_${side}$bit plate_${side}$bit trim_${side}$bit vss $width 0.15 "$width/0.15: 0.42 um per unit, RC far below an edge"
     }
 

@@ -10,7 +10,8 @@ Two causes added up. The diode and the starve devices had different channel leng
 current ratio moved with the bias, and the weak inverters took part of each edge that the starve
 device should have set. The fix gives each mirror pair the same length (1 um for the NMOS side,
 0.5 um for the PMOS side) and makes the inverters 2/0.15 and 4/0.15 um. The same copy then gave
-0.56 and 1.38 at tt.
+0.56 and 1.38 at tt. The lengths have since gone down to 0.5 and 0.35 um (see
+frontend-ring-bias-lag), still equal within each mirror.
 
 Note that the exponent of f against I still moves with the corner: the copy gave 0.59 and 1.36 at
 ss and 0.50 and 1.51 at ff. Low thresholds against a high VIN widen the input range over which

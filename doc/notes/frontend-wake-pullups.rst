@@ -8,4 +8,6 @@ edge of OUT ring node 0 came 61 ns after pd fell.
 
 The pulls are gone. A diode with no current sits near its own threshold and keeps its mirror off,
 so the power-down current is unchanged (0.55 uA at ff, 85 C), and the first edge now comes 41 ns
-after release in the same transient (44 ns with the final ring sizes).
+after release in the same transient (44 ns with the final ring sizes). With the shorter
+mirrors of frontend-ring-bias-lag, the first rising edge of ``ck_ref`` comes 10 ns after release
+at tt.

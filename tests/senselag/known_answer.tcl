@@ -1,0 +1,108 @@
+# Sense lag measurement tests
+
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+set deck [file join $root benches senselag.sp]
+if {[llength $argv] > 0} { set deck [lindex $argv 0] }
+if {[auto_execok ngspice] eq ""} {
+    puts stderr "senselag tests: ngspice is not installed"
+    exit 1
+}
+set work [file join $root build tests senselag]
+file mkdir $work
+
+# Read the deck and find its front end
+set channel [open $deck]
+set lines [split [read $channel] \n]
+close $channel
+set first [lsearch -exact $lines "* Front end"]
+set last [lsearch -glob $lines "cclock_load *"]
+if {$first < 0 || $last < $first} {
+    puts stderr "senselag tests: no front end found in $deck"
+    exit 1
+}
+
+# Build an ideal ring pair in place of the front end. Its f_OUT follows
+# the divided VOUT through a first-order lag with one tau per step, so
+# every step has the answer 2.303 tau. The phases are integrated on 1 F,
+# so the tolerance must be tight.
+proc stand_in {taus out_rate} {
+    lassign $taus tau0 tau1 tau2 tau3 tau4
+    set tau "time<380n ? $tau0 : time<560n ? $tau1 : time<740n ? $tau2 : time<920n ? $tau3 : $tau4"
+    return [join [list \
+        ".param vdd=1.8" \
+        ".options reltol=1e-7" \
+        "rload vout 0 100k" \
+        "bdivide divided 0 v=4/7*v(vout)" \
+        "blag divided lagged i=(v(divided)-v(lagged))/(1e12*($tau))" \
+        "clag lagged 0 1p" \
+        "bphase_out 0 phase_out i=$out_rate*160e6*(1+4.08*(v(lagged)-0.8))" \
+        "cphase_out phase_out 0 1" \
+        "bphase_ref 0 phase_ref i=160e6" \
+        "cphase_ref phase_ref 0 1" \
+        "btap0 tap0 0 v=vdd/2*(1+sin(2*pi*v(phase_out)))" \
+        "bclock ck_ref 0 v=vdd/2*(1+sin(2*pi*v(phase_ref)))" \
+        ] \n]
+}
+
+# Run one case and return its printed figures
+proc run_case {name taus {out_rate 1}} {
+    global lines first last work
+    set text [join [concat \
+        [lrange $lines 0 [expr {$first - 1}]] \
+        [list [stand_in $taus $out_rate]] \
+        [lrange $lines [expr {$last + 1}] end]] \n]
+    set path [file join $work $name.sp]
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+    catch {exec ngspice -b $path 2>@1} output
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(lag_ns|lag_small_ns) = (\S+)$} $line -> figure value]} {
+            dict set figures $figure $value
+        }
+    }
+    return $figures
+}
+
+# Compare figures with their expected values
+set failed 0
+proc check {name figures expected} {
+    global failed
+    set problems {}
+    foreach {figure value tolerance} $expected {
+        if {![dict exists $figures $figure]} {
+            lappend problems "$figure missing"
+        } elseif {abs([dict get $figures $figure] - $value) > $tolerance} {
+            lappend problems "$figure [dict get $figures $figure], expected $value"
+        }
+    }
+    if {[llength $problems] == 0} {
+        puts "senselag tests: $name passed ($figures)"
+    } else {
+        incr failed
+        puts "senselag tests: $name FAILED: [join $problems {; }]"
+    }
+}
+
+# Check known lags, and the worst picked in every order
+set long [expr {2.3026 * 10}]
+set short [expr {2.3026 * 4}]
+check tau_10ns [run_case tau_10ns {10n 10n 10n 10n 10n}] [list lag_ns $long 2 lag_small_ns $long 2]
+check tau_4ns [run_case tau_4ns {4n 4n 4n 4n 4n}] [list lag_ns $short 2 lag_small_ns $short 2]
+check large_slow [run_case large_slow {4n 10n 4n 4n 4n}] [list lag_ns $long 2 lag_small_ns $short 2]
+check small_first_slow [run_case small_first_slow {4n 4n 4n 10n 4n}] [list lag_ns $long 2 lag_small_ns $long 2]
+check small_last_slow [run_case small_last_slow {4n 4n 4n 4n 10n}] [list lag_ns $long 2 lag_small_ns $long 2]
+check step [run_case step {0.1n 0.1n 0.1n 0.1n 0.1n}] [list lag_ns 4 3 lag_small_ns 4 3]
+
+# Check that a stopped OUT ring gives no figure
+set figures [run_case stopped {10n 10n 10n 10n 10n} 0]
+if {[dict size $figures] == 0} {
+    puts "senselag tests: stopped passed (no figure printed)"
+} else {
+    incr failed
+    puts "senselag tests: stopped FAILED: printed $figures"
+}
+
+puts "senselag tests: [expr {$failed ? "$failed failed" : "all passed"}]"
+exit [expr {$failed > 0}]
