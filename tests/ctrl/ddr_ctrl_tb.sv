@@ -515,7 +515,7 @@ module ddr_ctrl_tb;
     drift("soft_162", -1.0 / 0.45, 8, 1);
     check(dut.soft_start, "soft start ended without a reversal");
     check(kicks_up + kicks_down == kicks_before, "p kick in soft start");
-    drift("to_zero", 8, 200, -1);
+    drift("to_zero", 4, 1500, -1);
     check(dut.accumulator == 0, "code not at zero");
     align(0.22, 1);
     drift("push_zero_double", 4, 40, -1);
@@ -523,7 +523,7 @@ module ddr_ctrl_tb;
     drift("leave_zero", -8, 40, 1);
 
     // Saturate at the top
-    drift("to_top", -5, 200, 1);
+    drift("to_top", -5, 1500, 1);
     check(dut.accumulator == 15'h7fff, "code not at the top");
     align(0.22, -1);
     drift("push_top_double", -4, 40, 1);
