@@ -41,7 +41,7 @@ xsample_b tap2 ck_ref b vin 0 ddr_dff
 cclock_load ck_ref 0 10f
 
 .control
-save v(ck_ref) v(tap0) v(half) i(vsense)
+save v(ck_ref) v(tap0) v(tap2) v(half) i(vsense)
 
 * Run each VOUT level, frequencies over ten cycles
 foreach point 0 1 2 3 4
@@ -75,6 +75,35 @@ foreach point 0 1 2 3 4
   set f_out_{$point} = "$&f_out"
   set current_{$point} = "$&supply_current"
   echo "vout $point: f_ref $&f_ref f_out $&f_out supply $&supply_current"
+
+  * Time ten high phases of each clock and the tap spacing at 1.40 V
+  if $point = 2
+    meas tran tap2_start when v(tap2)=v(half) rise=1 td=$&out_start
+    let tap0_high = 0
+    let tap2_high = 0
+    let ref_high = 0
+    let tap_delay = 0
+    foreach cycle 1 2 3 4 5 6 7 8 9 10
+      meas tran tap0_rise_$cycle when v(tap0)=v(half) rise=$cycle td=160n
+      meas tran tap0_fall_$cycle when v(tap0)=v(half) fall=$cycle td=$&out_start
+      meas tran tap2_rise_$cycle when v(tap2)=v(half) rise=$cycle td=$&out_start
+      meas tran tap2_fall_$cycle when v(tap2)=v(half) fall=$cycle td=$&tap2_start
+      meas tran ref_rise_$cycle when v(ck_ref)=v(half) rise=$cycle td=160n
+      meas tran ref_fall_$cycle when v(ck_ref)=v(half) fall=$cycle td=$&ref_start
+      let tap0_high = tap0_high + tap0_fall_$cycle - tap0_rise_$cycle
+      let tap2_high = tap2_high + tap2_fall_$cycle - tap2_rise_$cycle
+      let ref_high = ref_high + ref_fall_$cycle - ref_rise_$cycle
+      let tap_delay = tap_delay + tap2_rise_$cycle - tap0_rise_$cycle
+    end
+    let tap0_duty = 100 * tap0_high / (out_stop - out_start)
+    let tap2_duty = 100 * tap2_high / (out_stop - out_start)
+    let ref_duty = 100 * ref_high / (ref_stop - ref_start)
+    let spacing = tap_delay / (out_stop - out_start)
+    set tap0_duty = "$&tap0_duty"
+    set tap2_duty = "$&tap2_duty"
+    set ref_duty = "$&ref_duty"
+    set spacing = "$&spacing"
+  end
 end
 
 * Report figures
@@ -88,5 +117,9 @@ echo "kvco_mhz_per_v = $&kvco_mhz_per_v"
 echo "fmin_ratio = $&fmin_ratio"
 echo "fmax_ratio = $&fmax_ratio"
 echo "iq_ua = $&iq_ua"
+echo "tap0_duty_pct = $tap0_duty"
+echo "tap2_duty_pct = $tap2_duty"
+echo "ref_duty_pct = $ref_duty"
+echo "tap_spacing = $spacing"
 .endc
 .end

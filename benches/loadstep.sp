@@ -1,6 +1,6 @@
 demi-droop load step, 1 to 8 mA in 0.5 us
 
-.param preset_code=4 pd_release=20n
+.param preset_code=4 pd_release=20n supply_ripple=0
 .include loop_fixture.spice
 
 * load, ramped in after wake, then the step

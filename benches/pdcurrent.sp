@@ -1,6 +1,6 @@
 demi-droop power-down input current
 
-.param preset_code=4 pd_release=1
+.param preset_code=4 pd_release=1 supply_ripple=0
 .include ../spice/ddr_core.spice
 .include ../spice/ddr_ctrl_cells.spice
 .include pin_fixture.spice

@@ -3,7 +3,7 @@
 .include ../spice/ddr_trim.spice
 
 * supply and reference through their source impedance
-vsupply vin_source 0 {vdd}
+vsupply vin_source 0 dc {vdd} sin({vdd} {supply_ripple/2} 1meg)
 rsupply vin_source vin 1
 vreference vref_source 0 1.40
 rreference vref_source vref 1k

@@ -1,6 +1,6 @@
 demi-droop load release, 8 to 1 mA in 0.5 us
 
-.param preset_code=4 pd_release=20n
+.param preset_code=4 pd_release=20n supply_ripple=0
 .include loop_fixture.spice
 
 * load, ramped in after wake, then the release

@@ -1,6 +1,6 @@
 demi-droop wake-up at 2 mA
 
-.param preset_code=4 pd_release=0.1u
+.param preset_code=4 pd_release=0.1u supply_ripple=0
 .include loop_fixture.spice
 
 * load, 2 mA at 1.40 V, so VOUT starts from 0 V in power-down
