@@ -16,6 +16,8 @@ module ddr_loop_model #(
   real tau_sense = 12.0e-9;    // s, divider, converter and mirror lag from VOUT to f_OUT
   real r_unit = 2290.0;        // ohm, one switch unit at VOUT = VREF
   real iq = 230.0e-6;          // A, analog and driver quiescent current
+  real duty = 0.5;             // high share of a tap's period
+  real spacing = 0.2;          // tap2 behind tap0, share of a period
 
   // Fixed by the design and the benches
   real c_out = 200.0e-12;
@@ -48,9 +50,9 @@ module ddr_loop_model #(
     .seg(seg), .bin(bin), .dither(dither)
   );
 
-  // Square wave of a ring node, high for the first half cycle
+  // Square wave of a buffered ring tap, high for the first part of its cycle
   function automatic logic square(input real phase);
-    return phase - $floor(phase) < 0.5;
+    return phase - $floor(phase) < duty;
   endfunction
 
   function automatic real clamp(input real value, input real low, input real high);
@@ -83,6 +85,8 @@ module ddr_loop_model #(
     take("tau_sense", tau_sense);
     take("r_unit", r_unit);
     take("iq", iq);
+    take("duty", duty);
+    take("spacing", spacing);
     take("i_start", i_start);
     take("i_end", i_end);
     take("t_ramp_start", t_ramp_start);
@@ -125,7 +129,7 @@ module ddr_loop_model #(
           phase_ref = phase_ref - 1.0;
           clk = 1'b1;
           a <= #(300) square(phase_out);
-          b <= #(300) square(phase_out - 0.2);
+          b <= #(300) square(phase_out - spacing);
         end
         if (phase_ref >= 0.5 && clk) clk = 1'b0;
       end

@@ -201,19 +201,27 @@ nmos Mpd_n pdb pd vss 0.42 0.15 "minimum"
 
 foreach side {ref out} {
     group "Bias, $side ring"
-    nmos Mdiode_$side i_$side i_$side vss 0.75 0.75 "0.75/0.75: input diode, same L as the sinks, sets the ring's matching"
-    nmos Mmirror_$side bias_p_$side i_$side vss 0.75 0.75 "2 units: twice the input, which halves the PMOS diode's delay" 2
+    nmos Mdiode_$side i_$side i_$side vss 0.95 0.75 "0.95/0.75: input diode, same L as the sinks, sets the ring's matching and f0"
+    nmos Mmirror_$side bias_p_$side i_$side vss 0.75 0.75 "2 units: 1.6 x the input, which speeds the PMOS diode" 2
     pmos Mbias_$side bias_p_$side bias_p_$side vin 2.1 0.35 "2 units of 2.1/0.35: PMOS diode, same L as the sources" 2
 
     for {set k 0} {$k < 5} {incr k} {
         set input ${side}_$k
         set output ${side}_[expr {($k + 1) % 5}]
         group "Stage $k, $side ring: $input to $output"
-        pmos Mtop_${side}$k top_${side}$k bias_p_$side vin 16 0.35 "16/0.35: 7.6 x the input current, sets the rising edge"
+        if {$k == 3} {
+            pmos Mtop_${side}$k top_${side}$k bias_p_$side vin 56 0.35 "56/0.35: 3.5 x the other stages, for the trim load at code 8, so the taps stay 0.2 of a period apart"
+        } else {
+            pmos Mtop_${side}$k top_${side}$k bias_p_$side vin 16 0.35 "16/0.35: 6 x the input current, sets the rising edge"
+        }
         pmos Mup_${side}$k $output $input top_${side}$k 4 0.15 "4/0.15: strong, so the starve device sets the edge"
         nmos Mdown_${side}$k $output $input bottom_${side}$k 2 0.15 "2/0.15"
-        nmos Mbottom_${side}$k bottom_${side}$k i_$side vss 4.05 0.75 "4.05/0.75: 5.4 x the input current, sets the falling edge"
-        mim Cnode_${side}$k $output vss 1 "2.55 x 2.55 um, 15 fF: sets f0 near 160 MHz, for KVCO margin at ss and 85 C" 2.55
+        if {$k == 3} {
+            nmos Mbottom_${side}$k bottom_${side}$k i_$side vss 14.2 0.75 "14.2/0.75: 3.5 x the other stages, like the source"
+        } else {
+            nmos Mbottom_${side}$k bottom_${side}$k i_$side vss 4.05 0.75 "4.05/0.75: 4.3 x the input current, sets the falling edge"
+            mim Cnode_${side}$k $output vss 1 "2.55 x 2.55 um, 15 fF: sets f0 near 160 MHz, for KVCO margin at ss and 85 C" 2.55
+        }
         wire_load Cwire_${side}$k $output 2f
         if {($k + 1) % 5 % 2} {
             pmos Mhold_${side}$k $output pdb vin 0.42 0.15 "minimum, holds the node high in power-down"
@@ -222,11 +230,11 @@ foreach side {ref out} {
         }
     }
 
-    group "Trim, $side ring, on node 4"
+    group "Trim, $side ring, on node 4, which has no node capacitor"
     for {set bit 0} {$bit < 4} {incr bit} {
         set units [expr {1 << $bit}]
         set width [expr {0.42 * $units}]
-        mim Ctrim_${side}$bit ${side}_4 plate_${side}$bit $units "$units units of 1.3 x 1.3 um, 4.2 fF each: a 1.8 % step, so the range covers the mismatch" 1.3
+        mim Ctrim_${side}$bit ${side}_4 plate_${side}$bit $units "$units units of 2.1 x 2.1 um, about 10 fF each: most of the node 4 load, so the steps keep their 1.7 % size" 2.1
         nmos Mtrim_${side}$bit plate_${side}$bit trim_${side}$bit vss $width 0.15 "$width/0.15: 0.42 um per unit, RC far below an edge"
     }
 
@@ -236,8 +244,8 @@ foreach side {ref out} {
         if {$side eq "ref" && $k == 0} { set output ck_ref }
         if {$side eq "out" && $k == 0} { set output tap0 }
         if {$side eq "out" && $k == 2} { set output tap2 }
-        pmos Mbuf1_p_${side}$k buffer_mid_${side}$k ${side}_$k vin 0.42 0.5 "0.42/0.5: long to cut crowbar"
-        nmos Mbuf1_n_${side}$k buffer_mid_${side}$k ${side}_$k vss 0.42 0.5 "0.42/0.5"
+        pmos Mbuf1_p_${side}$k buffer_mid_${side}$k ${side}_$k vin 0.84 0.18 "0.84/0.18: as strong as the NMOS, so the slow node is cut at mid-rail and the duty stays at 50 %"
+        nmos Mbuf1_n_${side}$k buffer_mid_${side}$k ${side}_$k vss 0.42 0.5 "0.42/0.5: long to cut crowbar"
         pmos Mbuf2_p_${side}$k $output buffer_mid_${side}$k vin 1.68 0.15 "1.68/0.15: 20 fF in 0.1 ns"
         nmos Mbuf2_n_${side}$k $output buffer_mid_${side}$k vss 0.84 0.15 "0.84/0.15"
     }
