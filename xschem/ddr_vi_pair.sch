@@ -45,13 +45,13 @@ C {lab_pin.sym} 20 1170 0 0 {name=l18 sig_type=std_logic lab=vin}
 C {lab_pin.sym} -20 1200 0 0 {name=l19 sig_type=std_logic lab=head_ref}
 C {lab_pin.sym} 20 1200 0 0 {name=l20 sig_type=std_logic lab=vin}
 T {one unit: 0.1 I0ref} 40 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 340 1200 0 0 {name=Mlevel_catch L=0.5 W=0.5 nf=1 mult=10 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 340 1200 0 0 {name=Mlevel_catch[9:0] L=0.5 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 360 1170 0 0 {name=l21 sig_type=std_logic lab=catch}
 C {lab_pin.sym} 360 1230 0 0 {name=l22 sig_type=std_logic lab=catch_mid}
 C {lab_pin.sym} 320 1200 0 0 {name=l23 sig_type=std_logic lab=catch}
 C {lab_pin.sym} 360 1200 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {10 catch units} 380 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 680 1200 0 0 {name=Mlevel_excess L=2 W=1 nf=1 mult=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 680 1200 0 0 {name=Mlevel_excess[9:0] L=2 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 700 1170 0 0 {name=l25 sig_type=std_logic lab=catch_mid}
 C {lab_pin.sym} 700 1230 0 0 {name=l26 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 660 1200 0 0 {name=l27 sig_type=std_logic lab=catch_mid}
@@ -75,26 +75,26 @@ C {lab_pin.sym} 700 1630 0 0 {name=l37 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 660 1600 0 0 {name=l38 sig_type=std_logic lab=pdb}
 C {lab_pin.sym} 700 1600 0 0 {name=l39 sig_type=std_logic lab=vss}
 T {2/0.15: 0.3 kohm on} 720 1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1020 1600 0 0 {name=Mrise_ref L=0.5 W=1 nf=1 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1020 1600 0 0 {name=Mrise_ref[2:0] L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1040 1630 0 0 {name=l40 sig_type=std_logic lab=head_ref}
 C {lab_pin.sym} 1040 1570 0 0 {name=l41 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 1000 1600 0 0 {name=l42 sig_type=std_logic lab=head_ref}
 C {lab_pin.sym} 1040 1600 0 0 {name=l43 sig_type=std_logic lab=vin}
-T {4 units: rise diode, 0.4 I0, short for a fast head} 1060 1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1360 1600 0 0 {name=Mfloor_ref L=0.5 W=1 nf=1 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {3 units: rise diode, 0.3 I0, short for a fast head} 1060 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 1600 0 0 {name=Mfloor_ref[6:0] L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1380 1630 0 0 {name=l44 sig_type=std_logic lab=head_ref}
 C {lab_pin.sym} 1380 1570 0 0 {name=l45 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 1340 1600 0 0 {name=l46 sig_type=std_logic lab=head_ref}
 C {lab_pin.sym} 1380 1600 0 0 {name=l47 sig_type=std_logic lab=vin}
-T {6 units: floor, 0.6 I0ref} 1400 1640 0 0 0.2 0.2 {}
-T {Ceiling, ref side: excess of the rise over 0.8 I0ref} 0 1880 0 0 0.4 0.4 {}
+T {7 units: floor, 0.7 I0ref, the clamp floor} 1400 1640 0 0 0.2 0.2 {}
+T {Ceiling, ref side: excess of the rise over 0.6 I0ref} 0 1880 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=Mcopy_ceil_ref L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2030 0 0 {name=l48 sig_type=std_logic lab=ceil_ref}
 C {lab_pin.sym} 20 1970 0 0 {name=l49 sig_type=std_logic lab=vin}
 C {lab_pin.sym} -20 2000 0 0 {name=l50 sig_type=std_logic lab=head_ref}
 C {lab_pin.sym} 20 2000 0 0 {name=l51 sig_type=std_logic lab=vin}
-T {1 unit: a quarter of the rise} 40 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 340 2000 0 0 {name=Mceil_ref L=2 W=1 nf=1 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {1 unit: a third of the rise} 40 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 340 2000 0 0 {name=Mceil_ref[1:0] L=2 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 360 1970 0 0 {name=l52 sig_type=std_logic lab=ceil_ref}
 C {lab_pin.sym} 360 2030 0 0 {name=l53 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 2000 0 0 {name=l54 sig_type=std_logic lab=bias_n}
@@ -113,24 +113,24 @@ C {lab_pin.sym} 1000 2000 0 0 {name=l62 sig_type=std_logic lab=catch}
 C {lab_pin.sym} 1040 2000 0 0 {name=l63 sig_type=std_logic lab=vss}
 T {one catch unit: feeds the ceiling sink below the ceiling} 1060 2040 0 0 0.2 0.2 {}
 T {Output, ref side: floor plus rise less excess} 0 2280 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2400 0 0 {name=Mfloor_out_ref L=0.5 W=1 nf=1 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2400 0 0 {name=Mfloor_out_ref[6:0] L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2430 0 0 {name=l64 sig_type=std_logic lab=i_ref}
 C {lab_pin.sym} 20 2370 0 0 {name=l65 sig_type=std_logic lab=vin}
 C {lab_pin.sym} -20 2400 0 0 {name=l66 sig_type=std_logic lab=head_ref}
 C {lab_pin.sym} 20 2400 0 0 {name=l67 sig_type=std_logic lab=vin}
-T {6 units: floor copy} 40 2440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 340 2400 0 0 {name=Mrise_out_ref L=0.5 W=1 nf=1 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {7 units: floor copy} 40 2440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 340 2400 0 0 {name=Mrise_out_ref[2:0] L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 360 2430 0 0 {name=l68 sig_type=std_logic lab=i_ref}
 C {lab_pin.sym} 360 2370 0 0 {name=l69 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 320 2400 0 0 {name=l70 sig_type=std_logic lab=head_ref}
 C {lab_pin.sym} 360 2400 0 0 {name=l71 sig_type=std_logic lab=vin}
-T {4 units: rise copy} 380 2440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 680 2400 0 0 {name=Mexcess_out_ref L=2 W=1 nf=1 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {3 units: rise copy} 380 2440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 680 2400 0 0 {name=Mexcess_out_ref[2:0] L=2 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 700 2370 0 0 {name=l72 sig_type=std_logic lab=i_ref}
 C {lab_pin.sym} 700 2430 0 0 {name=l73 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 660 2400 0 0 {name=l74 sig_type=std_logic lab=ceil_ref}
 C {lab_pin.sym} 700 2400 0 0 {name=l75 sig_type=std_logic lab=vss}
-T {4 units: four times the excess} 720 2440 0 0 0.2 0.2 {}
+T {3 units: three times the excess, so the ceiling is 1.3 I0ref} 720 2440 0 0 0.2 0.2 {}
 T {Converter, out side: the head carries what exceeds the floor} 0 2680 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2800 0 0 {name=Mconv_out L=4 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 2770 0 0 {name=l76 sig_type=std_logic lab=head_out}
@@ -149,32 +149,32 @@ C {lab_pin.sym} 700 2830 0 0 {name=l84 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 660 2800 0 0 {name=l85 sig_type=std_logic lab=pdb}
 C {lab_pin.sym} 700 2800 0 0 {name=l86 sig_type=std_logic lab=vss}
 T {2/0.15: 0.3 kohm on} 720 2840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1020 2800 0 0 {name=Mrise_out L=0.5 W=1 nf=1 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1020 2800 0 0 {name=Mrise_out[2:0] L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1040 2830 0 0 {name=l87 sig_type=std_logic lab=head_out}
 C {lab_pin.sym} 1040 2770 0 0 {name=l88 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 1000 2800 0 0 {name=l89 sig_type=std_logic lab=head_out}
 C {lab_pin.sym} 1040 2800 0 0 {name=l90 sig_type=std_logic lab=vin}
-T {4 units: rise diode, 0.4 I0, short for a fast head} 1060 2840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1360 2800 0 0 {name=Mfloor_out L=0.5 W=1 nf=1 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {3 units: rise diode, 0.3 I0, short for a fast head} 1060 2840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 2800 0 0 {name=Mfloor_out[6:0] L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1380 2830 0 0 {name=l91 sig_type=std_logic lab=floor_out}
 C {lab_pin.sym} 1380 2770 0 0 {name=l92 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 1340 2800 0 0 {name=l93 sig_type=std_logic lab=head_ref}
 C {lab_pin.sym} 1380 2800 0 0 {name=l94 sig_type=std_logic lab=vin}
-T {6 units: floor, 0.6 I0ref} 1400 2840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 2800 0 0 {name=Mthrottle_out L=0.25 W=0.5 nf=1 mult=12 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {7 units: floor, 0.7 I0ref, the clamp floor} 1400 2840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 2800 0 0 {name=Mthrottle_out[13:0] L=0.25 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1720 2770 0 0 {name=l95 sig_type=std_logic lab=floor_out}
 C {lab_pin.sym} 1720 2830 0 0 {name=l96 sig_type=std_logic lab=head_out}
 C {lab_pin.sym} 1680 2800 0 0 {name=l97 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 1720 2800 0 0 {name=l98 sig_type=std_logic lab=vss}
-T {12 units: follower from VIN, stops the head about 0.2 V above rest} 1740 2840 0 0 0.2 0.2 {}
-T {Ceiling, out side: excess of the rise over 0.8 I0ref} 0 3080 0 0 0.4 0.4 {}
+T {14 units: follower from VIN at the rise density, stops the head about 0.2 V above rest} 1740 2840 0 0 0.2 0.2 {}
+T {Ceiling, out side: excess of the rise over 0.6 I0ref} 0 3080 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 3200 0 0 {name=Mcopy_ceil_out L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 3230 0 0 {name=l99 sig_type=std_logic lab=ceil_out}
 C {lab_pin.sym} 20 3170 0 0 {name=l100 sig_type=std_logic lab=vin}
 C {lab_pin.sym} -20 3200 0 0 {name=l101 sig_type=std_logic lab=head_out}
 C {lab_pin.sym} 20 3200 0 0 {name=l102 sig_type=std_logic lab=vin}
-T {1 unit: a quarter of the rise} 40 3240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 340 3200 0 0 {name=Mceil_out L=2 W=1 nf=1 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {1 unit: a third of the rise} 40 3240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 340 3200 0 0 {name=Mceil_out[1:0] L=2 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 360 3170 0 0 {name=l103 sig_type=std_logic lab=ceil_out}
 C {lab_pin.sym} 360 3230 0 0 {name=l104 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 3200 0 0 {name=l105 sig_type=std_logic lab=bias_n}
@@ -193,21 +193,21 @@ C {lab_pin.sym} 1000 3200 0 0 {name=l113 sig_type=std_logic lab=catch}
 C {lab_pin.sym} 1040 3200 0 0 {name=l114 sig_type=std_logic lab=vss}
 T {one catch unit: feeds the ceiling sink below the ceiling} 1060 3240 0 0 0.2 0.2 {}
 T {Output, out side: floor plus rise less excess} 0 3480 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 3600 0 0 {name=Mfloor_out_out L=0.5 W=1 nf=1 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3600 0 0 {name=Mfloor_out_out[6:0] L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 3630 0 0 {name=l115 sig_type=std_logic lab=i_out}
 C {lab_pin.sym} 20 3570 0 0 {name=l116 sig_type=std_logic lab=vin}
 C {lab_pin.sym} -20 3600 0 0 {name=l117 sig_type=std_logic lab=head_ref}
 C {lab_pin.sym} 20 3600 0 0 {name=l118 sig_type=std_logic lab=vin}
-T {6 units: floor copy} 40 3640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 340 3600 0 0 {name=Mrise_out_out L=0.5 W=1 nf=1 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {7 units: floor copy} 40 3640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 340 3600 0 0 {name=Mrise_out_out[2:0] L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 360 3630 0 0 {name=l119 sig_type=std_logic lab=i_out}
 C {lab_pin.sym} 360 3570 0 0 {name=l120 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 320 3600 0 0 {name=l121 sig_type=std_logic lab=head_out}
 C {lab_pin.sym} 360 3600 0 0 {name=l122 sig_type=std_logic lab=vin}
-T {4 units: rise copy} 380 3640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 680 3600 0 0 {name=Mexcess_out_out L=2 W=1 nf=1 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {3 units: rise copy} 380 3640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 680 3600 0 0 {name=Mexcess_out_out[2:0] L=2 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 700 3570 0 0 {name=l123 sig_type=std_logic lab=i_out}
 C {lab_pin.sym} 700 3630 0 0 {name=l124 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 660 3600 0 0 {name=l125 sig_type=std_logic lab=ceil_out}
 C {lab_pin.sym} 700 3600 0 0 {name=l126 sig_type=std_logic lab=vss}
-T {4 units: four times the excess} 720 3640 0 0 0.2 0.2 {}
+T {3 units: three times the excess, so the ceiling is 1.3 I0ref} 720 3640 0 0 0.2 0.2 {}
