@@ -7,7 +7,7 @@ CELLS := ddr_divider_pair ddr_vi_pair ddr_vco_pair ddr_dff ddr_array ddr_cout
 SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
-.PHONY: all netlists measure-test figures-test netlist-test senselag-test check clean
+.PHONY: all netlists sim crossings measure-test figures-test netlist-test senselag-test check clean
 
 all: netlists cosim ctrl-cells
 
@@ -20,6 +20,26 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -q -x -n -s --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o $(@D) $<
 	@test -s $@
+
+# Run the main job, the load step at typical
+sim: all
+	signoff sim signoff/demi_droop.toml loadstep --corner tt
+
+# Run the block benches once at the crossings of the ranges, outside CI
+CROSSING_CORNERS := slow_cold_high fast_hot_low slow_low_passives fast_high_passives
+CROSSING_BENCHES := ccorange senselag dff unitres
+
+crossings: all
+	@mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+	    for corner in $(CROSSING_CORNERS); do \
+	        echo "crossings: $$bench at $$corner"; \
+	        signoff sim benches/crossings.toml $$bench --corner $$corner \
+	            > build/crossings/$$bench.$$corner.log 2>&1 || echo "crossings: $$bench at $$corner failed"; \
+	        grep -E "^[a-z_0-9]+ = " build/signoff/crossings.sim.$$bench/spec/$$bench/$$corner/run.log \
+	            > build/crossings/$$bench.$$corner.figures || echo "crossings: $$bench at $$corner printed no figures"; \
+	    done; \
+	done
 
 # Test the measurement scripts on known waveforms
 measure-test:

@@ -5,11 +5,11 @@ vsupply supply 0 {vdd}
 rsupply supply vin 1
 vhalf half 0 {vdd/2}
 
-* Both inputs at 1.40 V through 1 kohm
-.param vout_level=1.40 trim_ref_code=8 trim_out_code=8
+* Both inputs at 1.40 V through 1 kohm, VOUT also at 0 V and at VIN
+.param vout_level=1.40 vout_top=0 trim_ref_code=8 trim_out_code=8
 vref_source vref_drive 0 1.40
 rref vref_drive vref 1k
-vout_source vout_drive 0 {vout_level}
+vout_source vout_drive 0 {vout_level + vout_top*vdd}
 rout vout_drive vout 1k
 
 * Power-down pulse at the start
@@ -46,36 +46,43 @@ xsample_b tap2 ck_ref b vin 0 ddr_dff
 cclock_load ck_ref 0 10f
 
 * Both offsets are printed as magnitudes, input-referred at VOUT.
-* The search estimates trim_out from the slope to the end code, checks
-* the neighbour on the far side, and moves trim_ref only when trim_out
-* runs out of range.
+* The search splits the correction between both codes, so that neither
+* runs to the end of its range first. More capacitance on the OUT ring
+* lowers f_OUT and more on the REF ring lowers f_REF, so the codes move
+* apart from 8 in opposite directions.
 .control
 save v(ck_ref) v(tap0) v(half)
 
 * Keep the search state in the const plot, which every run can see
 setplot const
-let codes_ref = vector(8)
-let codes_out = vector(8)
-let levels = vector(8)
-let errors = vector(8)
+let codes_ref = vector(10)
+let codes_out = vector(10)
+let levels = vector(10)
+let errors = vector(10)
+let ratios = vector(10)
 let code_ref = 8
 let code_out = 8
 let level = 1.40
+let top = 0
 let untrimmed = 0
+let untrimmed_ratio = 1
 let kvco = 0
-let slope_out = 0
+let slope = 0
+let steps = 0
 let best = 0
 let index = 0
 let run = 0
 let step = 0
+set stop_time = 200n
 
-* Run each trim point, frequencies over twenty cycles
-while step lt 8
+* Run each point, frequencies over ten cycles
+while step lt 7
   alterparam trim_ref_code = $&code_ref
   alterparam trim_out_code = $&code_out
   alterparam vout_level = $&level
+  alterparam vout_top = $&top
   reset
-  tran 50p 200n 0 50p
+  tran 50p $stop_time 0 50p
   meas tran ref_start when v(ck_ref)=v(half) rise=1 td=110n
   meas tran ref_stop when v(ck_ref)=v(half) rise=11 td=110n
   meas tran out_start when v(tap0)=v(half) rise=1 td=110n
@@ -87,42 +94,45 @@ while step lt 8
   setplot const
   let codes_ref[run] = code_ref
   let codes_out[run] = code_out
-  let levels[run] = level
+  let levels[run] = level + top
   let errors[run] = $f_out_hz - $f_ref_hz
-  echo "run $&run: trim_ref $&code_ref trim_out $&code_out vout $&level f_ref $f_ref_hz f_out $f_out_hz"
+  let ratios[run] = $f_out_hz / $f_ref_hz
+  echo "run $&run: trim_ref $&code_ref trim_out $&code_out vout $&level top $&top f_ref $f_ref_hz f_out $f_out_hz"
   let run = run + 1
 
-* Choose the next point
+* Untrimmed error, then KVCO from a 20 mV step
   if step eq 0
     let untrimmed = errors[0]
+    let untrimmed_ratio = ratios[0]
     let level = 1.42
-    let step = 1
-  else
-    if step eq 1
-      let kvco = (errors[1] - errors[0])/0.02
-      let level = 1.40
-      let code_out = 15 - 15*(untrimmed lt 0)
-      let step = 2
-    else
-      if step eq 2
-        let slope_out = (errors[2] - errors[0])/(code_out - 8)
-        let code_out = floor(8 - errors[0]/slope_out + 0.5)
-        let code_out = code_out*(code_out gt 0)
-        let code_out = code_out - (code_out - 15)*(code_out gt 15)
-        let step = 3
-        if code_out eq codes_out[2]
-          let step = 4
-        end
-        if code_out eq 8
-          let step = 4
-        end
-      else
-        let step = step + 1
-      end
-    end
+  end
+  if step eq 1
+    let kvco = (errors[1] - errors[0])/0.02
+    let level = 1.40
+    let steps = 4 - 8*(untrimmed lt 0)
   end
 
-* Find the best point so far
+* Slope of one code from four codes apart, then the estimate
+  if step eq 2
+    let slope = (errors[2] - errors[0])/steps
+    let steps = floor(-errors[0]/slope + 0.5)
+  end
+
+* Check the neighbour of the estimate on the far side
+  if step eq 3
+    let steps = steps + 1 - 2*((errors[3] lt 0) eq (slope lt 0))
+  end
+
+* Set each code from the signed count of codes
+  if step lt 5
+    let code_out = 8 + floor((steps + 1)/2)
+    let code_ref = 8 - floor(steps/2)
+    let code_out = code_out*(code_out gt 0)
+    let code_out = code_out - (code_out - 15)*(code_out gt 15)
+    let code_ref = code_ref*(code_ref gt 0)
+    let code_ref = code_ref - (code_ref - 15)*(code_ref gt 15)
+  end
+* Find the best trimmed point at 1.40 V so far
   let best = 0
   let index = 0
   while index lt run
@@ -134,49 +144,39 @@ while step lt 8
     let index = index + 1
   end
 
-* Check the neighbour of the best point on the far side
+* Then run the best codes with VOUT at 0 V and at VIN, longer for the slow ring
   if step eq 4
     let code_ref = codes_ref[best]
-    let code_out = codes_out[best] + 1 - 2*(errors[best] lt 0)
-    let step = 6
-    if code_out ge 0
-      if code_out le 15
-        let step = 5
-      end
-    end
-  end
-
-* Move trim_ref when trim_out is at an end and still short
-  if step eq 6
     let code_out = codes_out[best]
-    let code_ref = 8
-    let step = 8
-    if abs(errors[best]) gt abs(slope_out)/2
-      if code_out eq 0
-        let step = 7
-      end
-      if code_out eq 15
-        let step = 7
-      end
-    end
-    if step eq 7
-      let code_ref = floor(8 + errors[best]/slope_out + 0.5)
-      let code_ref = code_ref*(code_ref gt 0)
-      let code_ref = code_ref - (code_ref - 15)*(code_ref gt 15)
-    end
+    let level = 0
+    set stop_time = 260n
   end
+  if step eq 5
+    let top = 1
+  end
+  let step = step + 1
 end
 
 * Report the best point
 let kvco_mhz_per_v = kvco/1e6
 let offset_untrimmed_mv = abs(untrimmed)/kvco*1e3
 let offset_trimmed_mv = abs(errors[best])/kvco*1e3
+let untrimmed_error_pct = 100*(untrimmed_ratio - 1)
 let trim_ref_code = codes_ref[best]
 let trim_out_code = codes_out[best]
+let inside_ref = (trim_ref_code lt 15 - trim_ref_code)*trim_ref_code + (trim_ref_code ge 15 - trim_ref_code)*(15 - trim_ref_code)
+let inside_out = (trim_out_code lt 15 - trim_out_code)*trim_out_code + (trim_out_code ge 15 - trim_out_code)*(15 - trim_out_code)
+let trim_inside = (inside_ref lt inside_out)*inside_ref + (inside_ref ge inside_out)*inside_out
+let fmin_ratio_trimmed = ratios[run - 2]
+let fmax_ratio_trimmed = ratios[run - 1]
 echo "kvco_mhz_per_v = $&kvco_mhz_per_v"
 echo "offset_untrimmed_mv = $&offset_untrimmed_mv"
 echo "offset_trimmed_mv = $&offset_trimmed_mv"
+echo "untrimmed_error_pct = $&untrimmed_error_pct"
 echo "trim_ref_code = $&trim_ref_code"
 echo "trim_out_code = $&trim_out_code"
+echo "trim_inside = $&trim_inside"
+echo "fmin_ratio_trimmed = $&fmin_ratio_trimmed"
+echo "fmax_ratio_trimmed = $&fmax_ratio_trimmed"
 .endc
 .end

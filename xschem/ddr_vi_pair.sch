@@ -25,19 +25,19 @@ C {lab_pin.sym} 360 430 0 0 {name=l6 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 400 0 0 {name=l7 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 360 400 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {0.5/0.15} 380 440 0 0 0.2 0.2 {}
-T {Ceiling bias: 0.1 I0ref into an NMOS diode} 0 680 0 0 0.4 0.4 {}
+T {Ceiling bias: 0.1 I0ref into three NMOS diode units} 0 680 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=Mcopy_bias L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 830 0 0 {name=l9 sig_type=std_logic lab=bias_n}
 C {lab_pin.sym} 20 770 0 0 {name=l10 sig_type=std_logic lab=vin}
 C {lab_pin.sym} -20 800 0 0 {name=l11 sig_type=std_logic lab=head_ref}
 C {lab_pin.sym} 20 800 0 0 {name=l12 sig_type=std_logic lab=vin}
 T {one 1/0.5 unit: 0.1 I0ref} 40 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 340 800 0 0 {name=Mbias L=2 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 340 800 0 0 {name=Mbias[2:0] L=2 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 360 770 0 0 {name=l13 sig_type=std_logic lab=bias_n}
 C {lab_pin.sym} 360 830 0 0 {name=l14 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 800 0 0 {name=l15 sig_type=std_logic lab=bias_n}
 C {lab_pin.sym} 360 800 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {1/2 unit} 380 840 0 0 0.2 0.2 {}
+T {3 units of 1/2} 380 840 0 0 0.2 0.2 {}
 T {Catch bias: keeps each excess diode just below conduction} 0 1080 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=Mfeed_catch L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1230 0 0 {name=l17 sig_type=std_logic lab=catch}
@@ -87,19 +87,19 @@ C {lab_pin.sym} 1380 1570 0 0 {name=l45 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 1340 1600 0 0 {name=l46 sig_type=std_logic lab=head_ref}
 C {lab_pin.sym} 1380 1600 0 0 {name=l47 sig_type=std_logic lab=vin}
 T {7 units: floor, 0.7 I0ref, the clamp floor} 1400 1640 0 0 0.2 0.2 {}
-T {Ceiling, ref side: excess of the rise over 0.6 I0ref} 0 1880 0 0 0.4 0.4 {}
+T {Ceiling, ref side: excess of the rise over 0.5 I0ref} 0 1880 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=Mcopy_ceil_ref L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2030 0 0 {name=l48 sig_type=std_logic lab=ceil_ref}
 C {lab_pin.sym} 20 1970 0 0 {name=l49 sig_type=std_logic lab=vin}
 C {lab_pin.sym} -20 2000 0 0 {name=l50 sig_type=std_logic lab=head_ref}
 C {lab_pin.sym} 20 2000 0 0 {name=l51 sig_type=std_logic lab=vin}
 T {1 unit: a third of the rise} 40 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 340 2000 0 0 {name=Mceil_ref[1:0] L=2 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 340 2000 0 0 {name=Mceil_ref[4:0] L=2 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 360 1970 0 0 {name=l52 sig_type=std_logic lab=ceil_ref}
 C {lab_pin.sym} 360 2030 0 0 {name=l53 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 2000 0 0 {name=l54 sig_type=std_logic lab=bias_n}
 C {lab_pin.sym} 360 2000 0 0 {name=l55 sig_type=std_logic lab=vss}
-T {2 units: twice the bias diode} 380 2040 0 0 0.2 0.2 {}
+T {5 units: 5/3 of the bias diode, 0.167 I0ref against a third of the rise} 380 2040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 680 2000 0 0 {name=Mexcess_ref L=2 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 700 1970 0 0 {name=l56 sig_type=std_logic lab=ceil_ref}
 C {lab_pin.sym} 700 2030 0 0 {name=l57 sig_type=std_logic lab=vss}
@@ -130,7 +130,7 @@ C {lab_pin.sym} 700 2370 0 0 {name=l72 sig_type=std_logic lab=i_ref}
 C {lab_pin.sym} 700 2430 0 0 {name=l73 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 660 2400 0 0 {name=l74 sig_type=std_logic lab=ceil_ref}
 C {lab_pin.sym} 700 2400 0 0 {name=l75 sig_type=std_logic lab=vss}
-T {3 units: three times the excess, so the ceiling is 1.3 I0ref} 720 2440 0 0 0.2 0.2 {}
+T {3 units: three times the excess, so the ceiling is 1.2 I0ref} 720 2440 0 0 0.2 0.2 {}
 T {Converter, out side: the head carries what exceeds the floor} 0 2680 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2800 0 0 {name=Mconv_out L=4 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 2770 0 0 {name=l76 sig_type=std_logic lab=head_out}
@@ -161,25 +161,25 @@ C {lab_pin.sym} 1380 2770 0 0 {name=l92 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 1340 2800 0 0 {name=l93 sig_type=std_logic lab=head_ref}
 C {lab_pin.sym} 1380 2800 0 0 {name=l94 sig_type=std_logic lab=vin}
 T {7 units: floor, 0.7 I0ref, the clamp floor} 1400 2840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 2800 0 0 {name=Mthrottle_out[13:0] L=0.25 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 2800 0 0 {name=Mthrottle_out[6:0] L=0.25 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1720 2770 0 0 {name=l95 sig_type=std_logic lab=floor_out}
 C {lab_pin.sym} 1720 2830 0 0 {name=l96 sig_type=std_logic lab=head_out}
 C {lab_pin.sym} 1680 2800 0 0 {name=l97 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 1720 2800 0 0 {name=l98 sig_type=std_logic lab=vss}
-T {14 units: follower from VIN at the rise density, stops the head about 0.2 V above rest} 1740 2840 0 0 0.2 0.2 {}
-T {Ceiling, out side: excess of the rise over 0.6 I0ref} 0 3080 0 0 0.4 0.4 {}
+T {7 units: follower from VIN, weak so the head stops close above rest and recovers fast from the floor} 1740 2840 0 0 0.2 0.2 {}
+T {Ceiling, out side: excess of the rise over 0.5 I0ref} 0 3080 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 3200 0 0 {name=Mcopy_ceil_out L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 3230 0 0 {name=l99 sig_type=std_logic lab=ceil_out}
 C {lab_pin.sym} 20 3170 0 0 {name=l100 sig_type=std_logic lab=vin}
 C {lab_pin.sym} -20 3200 0 0 {name=l101 sig_type=std_logic lab=head_out}
 C {lab_pin.sym} 20 3200 0 0 {name=l102 sig_type=std_logic lab=vin}
 T {1 unit: a third of the rise} 40 3240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 340 3200 0 0 {name=Mceil_out[1:0] L=2 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 340 3200 0 0 {name=Mceil_out[4:0] L=2 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 360 3170 0 0 {name=l103 sig_type=std_logic lab=ceil_out}
 C {lab_pin.sym} 360 3230 0 0 {name=l104 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 3200 0 0 {name=l105 sig_type=std_logic lab=bias_n}
 C {lab_pin.sym} 360 3200 0 0 {name=l106 sig_type=std_logic lab=vss}
-T {2 units: twice the bias diode} 380 3240 0 0 0.2 0.2 {}
+T {5 units: 5/3 of the bias diode, 0.167 I0ref against a third of the rise} 380 3240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 680 3200 0 0 {name=Mexcess_out L=2 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 700 3170 0 0 {name=l107 sig_type=std_logic lab=ceil_out}
 C {lab_pin.sym} 700 3230 0 0 {name=l108 sig_type=std_logic lab=vss}
@@ -210,4 +210,4 @@ C {lab_pin.sym} 700 3570 0 0 {name=l123 sig_type=std_logic lab=i_out}
 C {lab_pin.sym} 700 3630 0 0 {name=l124 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 660 3600 0 0 {name=l125 sig_type=std_logic lab=ceil_out}
 C {lab_pin.sym} 700 3600 0 0 {name=l126 sig_type=std_logic lab=vss}
-T {3 units: three times the excess, so the ceiling is 1.3 I0ref} 720 3640 0 0 0.2 0.2 {}
+T {3 units: three times the excess, so the ceiling is 1.2 I0ref} 720 3640 0 0 0.2 0.2 {}
