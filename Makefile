@@ -7,9 +7,9 @@ CELLS := ddr_divider_pair ddr_vi_pair ddr_vco_pair ddr_dff ddr_array ddr_cout
 SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
-.PHONY: all netlists measure-test figures-test netlist-test senselag-test check clean
+.PHONY: all netlists layout measure-test figures-test netlist-test senselag-test check clean
 
-all: netlists cosim ctrl-cells
+all: netlists layout cosim ctrl-cells
 
 include mk/ctrl.mk
 
@@ -20,6 +20,19 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -q -x -n -s --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o $(@D) $<
 	@test -s $@
+
+# Draw the layouts from their Magic scripts
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.mag,$(wildcard layout/*.tcl))
+
+layout: $(LAYOUTS)
+
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	cd $(@D) && $(MAGIC) ../../$< < /dev/null > $*.log 2>&1
+	@test -s $@ || { tail -n 20 $(@D)/$*.log; exit 1; }
+	@grep '^$*:' $(@D)/$*.log
 
 # Test the measurement scripts on known waveforms
 measure-test:
