@@ -7,7 +7,7 @@ CELLS := ddr_divider_pair ddr_vi_pair ddr_vco_pair ddr_dff ddr_array ddr_cout
 SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
-.PHONY: all netlists layout measure-test figures-test netlist-test senselag-test check clean
+.PHONY: all netlists layout layout-png measure-test figures-test netlist-test senselag-test check clean
 
 all: netlists layout cosim ctrl-cells
 
@@ -33,6 +33,16 @@ build/layout/%.mag: layout/%.tcl
 	cd $(@D) && $(MAGIC) ../../$< < /dev/null > $*.log 2>&1
 	@test -s $@ || { tail -n 20 $(@D)/$*.log; exit 1; }
 	@grep '^$*:' $(@D)/$*.log
+
+# Picture each layout for the documentation
+layout-png: $(LAYOUTS:build/layout/%.mag=doc/%_layout.png)
+
+build/layout/%.gds: build/layout/%.mag
+	cd $(@D) && printf 'load $*\ngds write $*.gds\nquit -noprompt\n' | $(MAGIC) > $*.gds.log 2>&1
+	@test -s $@ || { tail -n 20 $(@D)/$*.gds.log; exit 1; }
+
+doc/%_layout.png: build/layout/%.gds scripts/layout_png.py
+	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=$@
 
 # Test the measurement scripts on known waveforms
 measure-test:
