@@ -16,10 +16,11 @@ set size(converter) {lvt 0.75 4}
 # Unit counts
 set count(rise) 3
 set count(floor) 7
-set count(ceiling) 2
+set count(ceiling) 5
+set count(bias) 3
 set count(excess_copy) 3
 set count(level) 10
-set count(throttle) 14
+set count(throttle) 7
 
 # Wiring grid in um; a pfet cell already carries its well edge
 array set device_gap {pfet 0 nfet 0.4 lvt 0.4 res 0.4}
@@ -284,7 +285,8 @@ set bottom [row pmos 0 0 $pmos {head_ref head_out pd} \
 # NMOS clamp row: ceiling, excess and catch units of both sides interleaved
 set clamp [list {catch catch ceil_ref vin}]
 lappend clamp {*}[pairs $count(ceiling) {ceiling bias_n vss ceil_ref} {ceiling bias_n vss ceil_out}]
-lappend clamp {ceiling ceil_ref vss ceil_ref} {ceiling bias_n vss bias_n} {ceiling ceil_out vss ceil_out}
+lappend clamp {ceiling ceil_ref vss ceil_ref} {*}[lrepeat $count(bias) {ceiling bias_n vss bias_n}] \
+    {ceiling ceil_out vss ceil_out}
 lappend clamp {*}[pairs $count(excess_copy) {ceiling ceil_ref vss i_ref} {ceiling ceil_out vss i_out}]
 lappend clamp {catch catch ceil_out vin}
 set bottom [row clamp [expr {$bottom - $row_gap}] 0 $clamp {bias_n ceil_ref ceil_out catch} \
