@@ -76,7 +76,7 @@ let step = 0
 set stop_time = 200n
 
 * Run each point, frequencies over ten cycles
-while step lt 7
+while step lt 8
   alterparam trim_ref_code = $&code_ref
   alterparam trim_out_code = $&code_out
   alterparam vout_level = $&level
@@ -144,7 +144,8 @@ while step lt 7
     let index = index + 1
   end
 
-* Then run the best codes with VOUT at 0 V and at VIN, longer for the slow ring
+* Then run the best codes with VOUT at 0 V, at VIN and 200 mV above VREF,
+* longer for the slow ring
   if step eq 4
     let code_ref = codes_ref[best]
     let code_out = codes_out[best]
@@ -153,6 +154,10 @@ while step lt 7
   end
   if step eq 5
     let top = 1
+  end
+  if step eq 6
+    let level = 1.60
+    let top = 0
   end
   let step = step + 1
 end
@@ -167,8 +172,9 @@ let trim_out_code = codes_out[best]
 let inside_ref = (trim_ref_code lt 15 - trim_ref_code)*trim_ref_code + (trim_ref_code ge 15 - trim_ref_code)*(15 - trim_ref_code)
 let inside_out = (trim_out_code lt 15 - trim_out_code)*trim_out_code + (trim_out_code ge 15 - trim_out_code)*(15 - trim_out_code)
 let trim_inside = (inside_ref lt inside_out)*inside_ref + (inside_ref ge inside_out)*inside_out
-let fmin_ratio_trimmed = ratios[run - 2]
-let fmax_ratio_trimmed = ratios[run - 1]
+let fmin_ratio_trimmed = ratios[run - 3]
+let fmax_ratio_trimmed = ratios[run - 2]
+let fhigh_ratio_trimmed = ratios[run - 1]
 echo "kvco_mhz_per_v = $&kvco_mhz_per_v"
 echo "offset_untrimmed_mv = $&offset_untrimmed_mv"
 echo "offset_trimmed_mv = $&offset_trimmed_mv"
@@ -178,5 +184,6 @@ echo "trim_out_code = $&trim_out_code"
 echo "trim_inside = $&trim_inside"
 echo "fmin_ratio_trimmed = $&fmin_ratio_trimmed"
 echo "fmax_ratio_trimmed = $&fmax_ratio_trimmed"
+echo "fhigh_ratio_trimmed = $&fhigh_ratio_trimmed"
 .endc
 .end

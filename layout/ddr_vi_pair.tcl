@@ -10,8 +10,8 @@ set size(catch)     {nfet 0.5 0.5}
 set size(throttle)  {nfet 0.5 0.25}
 set size(degen)     {res 0.35 3}
 
-# Each converter (3/4 lvt) is four parallel segments of a quarter width
-set size(converter) {lvt 0.75 4}
+# Each converter is four parallel 0.9/4 lvt segments
+set size(converter) {lvt 0.9 4}
 
 # Unit counts
 set count(rise) 3

@@ -35,6 +35,13 @@ C {lab_pin.sym} -20 100 0 1 {name=l6 lab=pd}
 C {lab_pin.sym} 20 130 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 20 100 0 0 {name=l8 lab=vss}
 T {2x, drives twelve NAND inputs} 60 80 0 0 0.2 0.2 {}
+T {Output discharge in power-down} 400 -20 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=discharge W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 70 0 0 {name=l_discharge_d lab=vout}
+C {lab_pin.sym} 380 100 0 1 {name=l_discharge_g lab=pd}
+C {lab_pin.sym} 420 130 0 0 {name=l_discharge_s lab=vss}
+C {lab_pin.sym} 420 100 0 0 {name=l_discharge_b lab=vss}
+T {0.42/1: holds VOUT near 0 V against the units' leakage, so a wake never starts with VOUT near VIN, where the clamp ceiling is least certain} 460 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=driver_s6_pa W=4.0 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 430 0 0 {name=l9 lab=gate_s6}
 C {lab_pin.sym} -20 400 0 1 {name=l10 lab=en_s6}

@@ -58,12 +58,12 @@ C {lab_pin.sym} 660 1200 0 0 {name=l27 sig_type=std_logic lab=catch_mid}
 C {lab_pin.sym} 700 1200 0 0 {name=l28 sig_type=std_logic lab=vss}
 T {10 excess units: each excess diode idles about 0.1 V below its level at the ceiling} 720 1240 0 0 0.2 0.2 {}
 T {Converter, ref side: the head carries what exceeds the floor} 0 1480 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1600 0 0 {name=Mconv_ref L=4 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1600 0 0 {name=Mconv_ref[3:0] L=4 W=0.9 nf=1 mult=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 nrd=0.3222 nrs=0.3222 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 0 {name=l29 sig_type=std_logic lab=head_ref}
 C {lab_pin.sym} 20 1630 0 0 {name=l30 sig_type=std_logic lab=source_ref}
 C {lab_pin.sym} -20 1600 0 0 {name=l31 sig_type=std_logic lab=div_ref}
 C {lab_pin.sym} 20 1600 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {3/4 lvt: strong inversion, I0 9 uA at 0.80 V with a flat corner spread} 40 1640 0 0 0.2 0.2 {}
+T {four 0.9/4 lvt segments, as drawn in the common-centroid quad: strong inversion, I0 9 uA at 0.80 V with a flat corner spread} 40 1640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 340 1600 0 0 {name=Rdeg_ref W=0.35 L=3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 340 1570 0 0 {name=l33 sig_type=std_logic lab=source_ref}
 C {lab_pin.sym} 340 1630 0 0 {name=l34 sig_type=std_logic lab=degen_ref}
@@ -132,12 +132,12 @@ C {lab_pin.sym} 660 2400 0 0 {name=l74 sig_type=std_logic lab=ceil_ref}
 C {lab_pin.sym} 700 2400 0 0 {name=l75 sig_type=std_logic lab=vss}
 T {3 units: three times the excess, so the ceiling is 1.2 I0ref} 720 2440 0 0 0.2 0.2 {}
 T {Converter, out side: the head carries what exceeds the floor} 0 2680 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2800 0 0 {name=Mconv_out L=4 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2800 0 0 {name=Mconv_out[3:0] L=4 W=0.9 nf=1 mult=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 nrd=0.3222 nrs=0.3222 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 2770 0 0 {name=l76 sig_type=std_logic lab=head_out}
 C {lab_pin.sym} 20 2830 0 0 {name=l77 sig_type=std_logic lab=source_out}
 C {lab_pin.sym} -20 2800 0 0 {name=l78 sig_type=std_logic lab=div_out}
 C {lab_pin.sym} 20 2800 0 0 {name=l79 sig_type=std_logic lab=vss}
-T {3/4 lvt: strong inversion, I0 9 uA at 0.80 V with a flat corner spread} 40 2840 0 0 0.2 0.2 {}
+T {four 0.9/4 lvt segments, as drawn in the common-centroid quad: strong inversion, I0 9 uA at 0.80 V with a flat corner spread} 40 2840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 340 2800 0 0 {name=Rdeg_out W=0.35 L=3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 340 2770 0 0 {name=l80 sig_type=std_logic lab=source_out}
 C {lab_pin.sym} 340 2830 0 0 {name=l81 sig_type=std_logic lab=degen_out}

@@ -16,3 +16,13 @@ The ring's NMOS side is now at L = 0.75 um, and the trim capacitor unit went fro
 (standard deviation 35 mV) and trimmed ones up to 6.6 mV. Note that its worst sample ended with
 trim_out at 0 and trim_ref at 14, one step from the end of its range. The trimmed figure is above half
 a step (about 4 mV) because the search moves trim_ref once and does not try its neighbours.
+
+Copies made with the kit's mult share one mismatch draw, so the schematic overstated the spread of
+every unit group. The unit groups of ``ddr_vi_pair`` and the bias copies of ``ddr_vco_pair`` are now
+separate instances, and the same ``vcopair`` run printed an untrimmed offset spread of 26.5 mV
+(one sigma) in place of 36.2 mV. About half of what remains sits in the converters: their rest
+currents alone spread by 4.4 to 5.4 % (one sigma) in a mismatch run of the converter pair,
+mostly from the 1/0.5 um PMOS mirror units, whose larger versions slow the sense path (see
+frontend-clamp-ceiling). The rest sits in the ring's single input diode and its copies. The
+row ring_mismatch (untrimmed f_OUT/f_REF error, at most 2 % one sigma) stays open, with 7.5 % in
+the last run, and the trim range was widened instead (see frontend-trim-search).

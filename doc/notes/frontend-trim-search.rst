@@ -10,3 +10,16 @@ Two ngspice facts shaped the deck. In a ``.control`` block ``>`` and ``<`` insid
 as redirection, so the deck uses ``gt`` and ``lt``. A vector made by ``let`` after an analysis
 lives in that analysis plot and is gone after the next ``tran``, so the deck keeps its search state
 in the const plot and carries each run's frequencies across with ``set``.
+
+Moving trim_out alone ran it to the end of its range in several samples, and the row trim_inside
+asks for both codes to stay two steps inside. The search now splits the correction: it
+estimates the total count of codes from the error at code 8 and its slope over four codes, then
+moves trim_out and trim_ref apart from 8 by half each, and tries the neighbour on the far side.
+The trim unit went from 2.1 to 2.55 um, a step of about 2.5 % of f0, and the stage that drives
+the trimmed node from 3.5 to 5 times the other stages, so the taps stay about 0.19 of a period
+apart. The worst sample of the run at tt then needed 10 codes and stayed two steps inside.
+
+After the search the deck runs the found codes with VOUT at 0 V, at VIN and at 1.60 V. The first
+version kept the 200 ns transient of the search for these runs, and at the floor the OUT ring
+gave fewer than the 11 rising edges that the measure needs after 110 ns, so four samples had no
+figure. These three runs now last 260 ns.
