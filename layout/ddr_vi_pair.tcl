@@ -20,7 +20,7 @@ set count(ceiling) 5
 set count(bias) 3
 set count(excess_copy) 3
 set count(level) 10
-set count(throttle) 7
+set count(throttle) 5
 
 # Wiring grid in um; a pfet cell already carries its well edge
 array set device_gap {pfet 0 nfet 0.4 lvt 0.4 res 0.4}

@@ -161,12 +161,12 @@ C {lab_pin.sym} 1380 2770 0 0 {name=l92 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 1340 2800 0 0 {name=l93 sig_type=std_logic lab=head_ref}
 C {lab_pin.sym} 1380 2800 0 0 {name=l94 sig_type=std_logic lab=vin}
 T {7 units: floor, 0.7 I0ref, the clamp floor} 1400 2840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 2800 0 0 {name=Mthrottle_out[6:0] L=0.25 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 2800 0 0 {name=Mthrottle_out[4:0] L=0.25 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1720 2770 0 0 {name=l95 sig_type=std_logic lab=floor_out}
 C {lab_pin.sym} 1720 2830 0 0 {name=l96 sig_type=std_logic lab=head_out}
 C {lab_pin.sym} 1680 2800 0 0 {name=l97 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 1720 2800 0 0 {name=l98 sig_type=std_logic lab=vss}
-T {7 units: follower from VIN, weak so the head stops close above rest and recovers fast from the floor} 1740 2840 0 0 0.2 0.2 {}
+T {5 units: follower from VIN, weak so the head stops close above rest and recovers fast from the floor} 1740 2840 0 0 0.2 0.2 {}
 T {Ceiling, out side: excess of the rise over 0.5 I0ref} 0 3080 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 3200 0 0 {name=Mcopy_ceil_out L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 3230 0 0 {name=l99 sig_type=std_logic lab=ceil_out}
