@@ -1,9 +1,13 @@
 // Digital LDO controller
 
 module ddr_ctrl #(
-  parameter int G_MAX = 64,   // Q0.10 below 1024, a sixteenth of the code per quarter
-  parameter int P_KNEE = 6,   // beat period in cycles where g starts to fall
-  parameter int KP = 2048     // proportional gain in Q.8 unit-cycles, 8 unit-cycles
+  parameter int G_MAX = 64,     // Q0.10 below 1024, a sixteenth of the code per quarter
+  parameter int P_KNEE = 6,     // beat period in cycles where g starts to fall
+  parameter int FALL = 2,       // g falls as 1/P^FALL beyond the knee, FALL 1 or 2
+  parameter int KP = 2048,      // proportional gain in Q.8 unit-cycles, 8 unit-cycles
+  parameter int P_BY_CODE = 0,  // 1 scales p by code/8
+  parameter int CODE_FLOOR = 4, // least code in the step and p products
+  parameter int G_FIRST = 0     // Q0.10 gain of the first change after rest, 0 for no step
 ) (
   input  logic       clk,
   input  logic       pd,
@@ -31,8 +35,9 @@ module ddr_ctrl #(
       end else if (10 * gap > PERIOD_MAX * tenths) begin
         gain = '0;
       end else begin
-        numerator = longint'(G_MAX) * P_KNEE * P_KNEE * tenths * tenths;
-        denominator = 100 * longint'(gap) * gap;
+        numerator = FALL == 1 ? longint'(G_MAX) * P_KNEE * tenths
+                              : longint'(G_MAX) * P_KNEE * P_KNEE * tenths * tenths;
+        denominator = FALL == 1 ? 10 * longint'(gap) : 100 * longint'(gap) * gap;
         gain = 10'((2 * numerator + denominator) / (2 * denominator));
       end
       table_bits[gap*10 +: 10] = gain;
@@ -82,6 +87,22 @@ module ddr_ctrl #(
   localparam logic [64*PROPORTIONAL_BITS-1:0] DECAY_NARROW = proportional_table(2, 1);
   localparam logic [64*PROPORTIONAL_BITS-1:0] DECAY_WIDE = proportional_table(3, 1);
 
+  // p scaled by code/8 grows by up to four bits
+  localparam int SCALED_BITS = P_BY_CODE == 0 ? PROPORTIONAL_BITS
+                             : PROPORTIONAL_BITS + 4 > 15 ? 15 : PROPORTIONAL_BITS + 4;
+
+  function automatic logic [SCALED_BITS-1:0] scaled(input logic [PROPORTIONAL_BITS-1:0] value,
+                                                     input logic [6:0] scale);
+    logic [PROPORTIONAL_BITS+6:0] product;
+    if (P_BY_CODE == 0) return SCALED_BITS'(value);
+    product = {7'b0, value} * {{PROPORTIONAL_BITS{1'b0}}, scale};
+    if ((product >> 3) > (1 << SCALED_BITS) - 1) return '1;
+    return SCALED_BITS'(product >> 3);
+  endfunction
+
+  // Step of the first change after rest
+  localparam logic [16:0] FIRST_GAIN = 17'(G_FIRST);
+
   logic [1:0]  wake;
   logic        running;
   logic [1:0]  last_state;
@@ -91,8 +112,10 @@ module ddr_ctrl #(
   logic        soft_start;
   logic [14:0] accumulator;
   logic [7:0]  residue;
-  logic [PROPORTIONAL_BITS-1:0] proportional;
+  logic [SCALED_BITS-1:0] proportional;
   logic        proportional_up;
+  logic [SCALED_BITS-1:0] fresh_ahead_single, fresh_ahead_double, decay_ahead;
+  logic [14:0] first_ahead;
   logic [7:0]  fraction;
 
   logic [1:0]  position, last_position, delta;
@@ -111,7 +134,11 @@ module ddr_ctrl #(
   logic        move;
   logic [14:0] up_single, down_single, up_double, down_double;
   logic [14:0] accumulator_next;
-  logic [PROPORTIONAL_BITS-1:0] proportional_fresh, proportional_decay, proportional_next;
+  logic [5:0]  gap_held;
+  logic [PROPORTIONAL_BITS-1:0] held_single, held_decay;
+  logic [16:0] product_first;
+  logic [15:0] step_first;
+  logic [SCALED_BITS-1:0] proportional_fresh, proportional_decay, proportional_next;
   logic        proportional_up_next;
   logic [15:0] proportional_step;
   logic [14:0] applied_next;
@@ -157,9 +184,9 @@ module ddr_ctrl #(
   assign limit = double ? LIMIT_DOUBLE : narrow ? LIMIT_NARROW : LIMIT_WIDE;
   assign hold = timeout || gap > limit;
 
-  // Scale step by the code, floored at 4 units
+  // Scale step by the code, floored
   assign code = accumulator[14:8];
-  assign multiplicand = code < 7'd4 ? 7'd4 : code;
+  assign multiplicand = code < 7'(CODE_FLOOR) ? 7'(CODE_FLOOR) : code;
 
   // Compute the step ahead of the change
   // The gain is looked up two edges ahead and the product one edge ahead, each assuming no
@@ -178,9 +205,15 @@ module ddr_ctrl #(
                                                        : GAIN_WIDE[1*10 +: 10]);
   assign fresh_double = 17'(multiplicand) * 17'(GAIN_DOUBLE[1*10 +: 10]);
 
+  // The first change after rest can only follow a cycle without a move, so first_ahead is exact.
+  assign product_first = 17'(multiplicand) * FIRST_GAIN;
+  assign step_first = {1'b0, first_ahead};
+
   assign step_single = soft_start ? 16'h0100
+                     : timeout ? step_first
                      : {1'b0, after_change ? fresh_single[16:2] : step_ahead_single};
   assign step_double = soft_start ? 16'h0200
+                     : timeout ? {step_first[14:0], 1'b0}
                      : {after_change ? fresh_double[16:2] : step_ahead_double, 1'b0};
 
   // Add every candidate step with saturation
@@ -190,20 +223,26 @@ module ddr_ctrl #(
   assign down_double = subtract_clamped(accumulator, step_double);
 
   // Pick the step from the change
-  assign move = running && change && !reversal && !hold;
+  assign move = running && change && !reversal && (G_FIRST > 0 && timeout || !hold);
   assign accumulator_next = !move ? accumulator
                           : double ? (rising ? up_double : down_double)
                           : (up ? up_single : down_single);
 
+  // Look up p for the next edge, both with and without a change now
+  // The scale is this cycle's code, so p lags a step by one cycle and no multiplier sits in
+  // front of the adders.
+  assign gap_held = gap == 6'(GAP_MAX) ? gap : gap + 6'd1;
+  assign held_single = narrow ? FRESH_NARROW[gap_held*PROPORTIONAL_BITS +: PROPORTIONAL_BITS]
+                     : FRESH_WIDE[gap_held*PROPORTIONAL_BITS +: PROPORTIONAL_BITS];
+  assign held_decay = narrow ? DECAY_NARROW[gap_held*PROPORTIONAL_BITS +: PROPORTIONAL_BITS]
+                    : DECAY_WIDE[gap_held*PROPORTIONAL_BITS +: PROPORTIONAL_BITS];
+
   // Latch p at a step, then let it decay
-  assign proportional_fresh = double ? FRESH_DOUBLE[gap*PROPORTIONAL_BITS +: PROPORTIONAL_BITS]
-                            : narrow ? FRESH_NARROW[gap*PROPORTIONAL_BITS +: PROPORTIONAL_BITS]
-                            : FRESH_WIDE[gap*PROPORTIONAL_BITS +: PROPORTIONAL_BITS];
-  assign proportional_decay = narrow ? DECAY_NARROW[gap*PROPORTIONAL_BITS +: PROPORTIONAL_BITS]
-                            : DECAY_WIDE[gap*PROPORTIONAL_BITS +: PROPORTIONAL_BITS];
+  assign proportional_fresh = double ? fresh_ahead_double : fresh_ahead_single;
+  assign proportional_decay = decay_ahead;
 
   assign proportional_next = soft_start ? '0
-                           : change ? (move ? proportional_fresh : '0)
+                           : change ? (move && !timeout ? proportional_fresh : '0)
                            : (proportional_decay < proportional ? proportional_decay : proportional);
   assign proportional_up_next = move ? (double ? rising : up) : proportional_up;
 
@@ -225,6 +264,10 @@ module ddr_ctrl #(
       gain_ahead_double <= '0;
       step_ahead_single <= '0;
       step_ahead_double <= '0;
+      fresh_ahead_single <= '0;
+      fresh_ahead_double <= '0;
+      decay_ahead <= '0;
+      first_ahead <= '0;
     end else begin
       last_state <= {a, b};
       gap <= gap_next;
@@ -233,6 +276,15 @@ module ddr_ctrl #(
       gain_ahead_double <= GAIN_DOUBLE[gap_two*10 +: 10];
       step_ahead_single <= product_single[16:2];
       step_ahead_double <= product_double[16:2];
+      fresh_ahead_single <= !change ? scaled(held_single, multiplicand)
+                          : a ^ b ? scaled(FRESH_NARROW[1*PROPORTIONAL_BITS +: PROPORTIONAL_BITS], multiplicand)
+                          : scaled(FRESH_WIDE[1*PROPORTIONAL_BITS +: PROPORTIONAL_BITS], multiplicand);
+      fresh_ahead_double <= change ? scaled(FRESH_DOUBLE[1*PROPORTIONAL_BITS +: PROPORTIONAL_BITS], multiplicand)
+                          : scaled(FRESH_DOUBLE[gap_held*PROPORTIONAL_BITS +: PROPORTIONAL_BITS], multiplicand);
+      decay_ahead <= !change ? scaled(held_decay, multiplicand)
+                   : a ^ b ? scaled(DECAY_NARROW[1*PROPORTIONAL_BITS +: PROPORTIONAL_BITS], multiplicand)
+                   : scaled(DECAY_WIDE[1*PROPORTIONAL_BITS +: PROPORTIONAL_BITS], multiplicand);
+      first_ahead <= product_first[16:2];
     end
   end
 
@@ -263,7 +315,7 @@ module ddr_ctrl #(
     end else begin
       accumulator <= accumulator_next;
       if (single) rising <= up;
-      if (reversal) soft_start <= 1'b0;
+      if (reversal || timeout) soft_start <= 1'b0;
       proportional <= proportional_next;
       proportional_up <= proportional_up_next;
       fraction <= applied_next[7:0];

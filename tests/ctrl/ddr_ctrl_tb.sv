@@ -46,7 +46,10 @@ module ddr_ctrl_tb;
     return (x - $floor(x)) < 0.5;
   endfunction
 
+  int quarters_seen = 0;
+
   always @(posedge clk) begin
+    if ({square(phase), square(phase - 0.2)} != {a, b}) quarters_seen++;
     a <= square(phase);
     b <= square(phase - 0.2);
     phase <= phase + rate;
@@ -83,7 +86,21 @@ module ddr_ctrl_tb;
     if (period > 64.0) return 0.0;
     if (period <= dut.P_KNEE) return dut.G_MAX / 1024.0;
     ratio = dut.P_KNEE / period;
+    if (dut.FALL == 1) return dut.G_MAX / 1024.0 * ratio;
     return dut.G_MAX / 1024.0 * ratio * ratio;
+  endfunction
+
+  // p scaled by the code of the edge before
+  function automatic int scaled(input int value, input int scale);
+    int product;
+    if (dut.P_BY_CODE == 0) return value;
+    product = (value * scale) / 8;
+    return product > 32767 ? 32767 : product;
+  endfunction
+
+  function automatic int floored(input real accumulator);
+    int code = int'($floor(accumulator / LSB));
+    return code < dut.CODE_FLOOR ? dut.CODE_FLOOR : code;
   endfunction
 
   int         model_edges;
@@ -105,10 +122,12 @@ module ddr_ctrl_tb;
   int         kicks_down;
   int         cleared_by_reversal;
   int         cleared_by_timeout;
+  int         model_scale;
+  int         first_steps;
 
   always @(posedge clk or posedge pd) begin
-    int present_index, last_index, turn, factor, code, tenths, gap_left, held, sum;
-    bit direction, live, valid, turned;
+    int present_index, last_index, turn, factor, code, tenths, gap_left, held, sum, scale;
+    bit direction, live, valid, turned, resting;
     real width, period, step, start;
 
     if (pd) begin
@@ -122,6 +141,7 @@ module ddr_ctrl_tb;
       model_p_up = 1;
       model_residue = 0;
       model_dither = 0;
+      model_scale = dut.CODE_FLOOR;
       expected = 0.0;
       tolerance = 0.0;
     end else begin
@@ -137,6 +157,9 @@ module ddr_ctrl_tb;
       turned = 0;
       gap_left = model_gap;
       held = model_p;
+      resting = model_timeout;
+      scale = model_scale;
+      model_scale = floored(start);
 
       if (turn != 0 && live) begin
         if (turn == 2) begin
@@ -151,13 +174,23 @@ module ddr_ctrl_tb;
           direction = turn == 3;
         end
         period = model_gap / width;
-        code = int'($floor(start / LSB));
-        if (code < 4) code = 4;
+        code = floored(start);
 
         if (turn != 2 && direction != model_rising) begin
           reversals++;
           turned = 1;
           model_soft = 0;
+        end else if (model_timeout && dut.G_FIRST > 0) begin
+          // First change after rest, no p
+          if (model_soft) begin
+            step = factor * LSB;
+          end else begin
+            step = factor * code * dut.G_FIRST / 1024.0 * LSB;
+            tolerance = factor * 1.0 + 0.01;
+          end
+          if (turn == 2) doubles++;
+          if (step > 0.0) moves++;
+          first_steps++;
         end else if (!model_timeout && period <= 64.0) begin
           valid = 1;
           if (model_soft) begin
@@ -191,17 +224,20 @@ module ddr_ctrl_tb;
       if (!live || model_soft) begin
         model_p = 0;
       end else if (turn != 0) begin
-        model_p = valid ? proportional(tenths, gap_left) : 0;
+        model_p = valid ? scaled(proportional(tenths, gap_left), scale) : 0;
         if (valid) model_p_up = direction;
         if (valid && model_p > 0 && direction) kicks_up++;
         if (valid && model_p > 0 && !direction) kicks_down++;
         if (turned && held > 0) cleared_by_reversal++;
       end else begin
-        if (proportional(tenths_of(present_index), model_gap) < model_p)
-          model_p = proportional(tenths_of(present_index), model_gap);
+        if (scaled(proportional(tenths_of(present_index), model_gap), scale) < model_p)
+          model_p = scaled(proportional(tenths_of(present_index), model_gap), scale);
         if (model_timeout) model_p = 0;
         if (model_timeout && held > 0) cleared_by_timeout++;
       end
+
+      // Soft start ends one edge after the first timeout
+      if (live && resting) model_soft = 0;
 
       // First-order modulator on the applied fraction before the edge
       if (!live) begin
@@ -425,13 +461,27 @@ module ddr_ctrl_tb;
     check(dut.accumulator == start_code + 256 * changes,
           $sformatf("soft start gave %0d for %0d quarters", dut.accumulator - start_code, changes));
     $display("case wake: %0d quarters, code %0.3f", changes, dut.accumulator / LSB);
-    drift("soft_timeout", -100, 300, 0, 40);
-    drift("soft_resume", -20, 40, 1);
-    check(kicks_up + kicks_down == 0, "p kick in soft start");
+    check(dut.soft_start && kicks_up + kicks_down == 0, "soft start ended or kicked during the ramp");
 
     // First reversal ends soft start
     drift("reversal_soft_end", 20, 60, -1);
     check(!dut.soft_start, "soft start still on after the first reversal");
+
+    // Loaded wake that settles in the deadband from below, so no reversal comes
+    wake(40, 0.1);
+    drift("loaded_wake_ramp", -20, 60, 1);
+    check(dut.soft_start, "soft start ended during the loaded wake ramp");
+    drift("loaded_wake_rest", -100, 300, 0, 40);
+    check(!dut.soft_start, "soft start still on after the first timeout");
+    start_code = dut.accumulator;
+    count_before = kicks_up;
+    changes = quarters_seen;
+    drift("loaded_wake_step", -8, 40, 1);
+    changes = quarters_seen - changes;
+    expect_kicks("loaded_wake_step", kicks_up - count_before);
+    check(dut.accumulator - start_code > 256 * changes,
+          $sformatf("load step after a loaded wake gave %0.3f units for %0d quarters",
+                    (dut.accumulator - start_code) / LSB, changes));
 
     // Step law at several beat periods
     foreach (beat_list[i]) begin
