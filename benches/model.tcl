@@ -70,15 +70,16 @@ set arguments [list \
     +wave=[file join $work model]]
 puts "model: block figures $arguments"
 
-# Run the loop model on the load step
+# Compile the loop model
+source [file join $root model loop_runs.tcl]
 puts "model: compiling the loop model"
-if {[catch {exec iverilog -g2012 -o [file join $work model.vvp] \
-        [file join $root model ddr_loop_model.sv] [file join $root rtl ddr_ctrl.sv] 2>@1} output]
-    && ![string match *sorry:* $output]} {
-    fail "iverilog: $output"
+if {[catch {looprun::compile $work {}} image]} {
+    fail $image
 }
+
+# Run the 1 to 8 mA step for the settling time and the efficiency
 puts "model: running the 1 to 8 mA step"
-if {[catch {exec timeout 600 vvp -n [file join $work model.vvp] {*}$arguments 2>@1} output]} {
+if {[catch {exec timeout 600 vvp -n $image {*}$arguments 2>@1} output]} {
     fail "vvp: $output"
 }
 
@@ -96,17 +97,36 @@ puts $handle "let edge_at = 1u\nlet before_from = 0.9u\nlet final_from = 5u\nlet
 puts $handle "source [file join $root benches measure load_edge.ctl]"
 puts $handle "meas tran load_mean avg v(load) from=5u to=6u\nmeas tran input_mean avg v(input) from=5u to=6u"
 puts $handle "let efficiency_pct = 100 * load_mean / input_mean"
-puts $handle "echo \"droop_v = \$&droop_v\"\necho \"settle_us = \$&settle_us\"\necho \"efficiency_pct = \$&efficiency_pct\""
+puts $handle "echo \"settle_us = \$&settle_us\"\necho \"efficiency_pct = \$&efficiency_pct\""
 puts $handle ".endc\n.end"
 close $handle
 if {[catch {exec timeout 300 ngspice -b $deck 2>@1} output] || [regexp -line {^(Error|ERROR).*$} $output]} {
     fail "measuring the model's waveforms failed; see $deck"
 }
-if {[catch {figures::read $output {droop_v settle_us efficiency_pct}} figures]} {
+if {[catch {figures::read $output {settle_us efficiency_pct}} figures]} {
     fail $figures
 }
 
+# Sweep the rest phase, then run 5 mA and the light load
+set block [lrange $arguments 0 end-1]
+if {[catch {
+    set droops [looprun::phase_sweep $work $image $block]
+    puts "model: running 5 mA"
+    set regulation [looprun::regulate $work $image $block]
+    puts "model: running the release to 0.1 mA"
+    set light [looprun::light_load $work $image $block]
+} message]} {
+    fail $message
+}
+lassign [loopfig::worst $droops] kick droop
+
 # Report
-foreach name {droop_v settle_us efficiency_pct} {
+puts "droop_v = $droop"
+puts "droop_kick = $kick"
+foreach name {settle_us efficiency_pct} {
     puts "$name = [dict get $figures $name]"
 }
+puts "vout_mean_5ma_v = [dict get $regulation mean_v]"
+puts "ripple_5ma_v = [dict get $regulation ripple_v]"
+puts "vout_mean_light_v = [dict get $light mean_v]"
+puts "ripple_light_v = [dict get $light ripple_v]"

@@ -54,9 +54,10 @@ ctrl-sweep:
 	    CTRL_LOG=$(CTRL_LOG)/kp$$kp || exit 1; \
 	done
 
-# Test the summary parser
+# Test the summary parser and the loop model's figures
 ctrl-selftest:
 	tclsh tests/ctrl/summary_test.tcl
+	tclsh tests/model/loop_figures_test.tcl
 
 # Synthesise once for a cell count
 ctrl-synth: $(CTRL_RTL)

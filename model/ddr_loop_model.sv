@@ -4,7 +4,11 @@
 module ddr_loop_model #(
   parameter int G_MAX = 64,
   parameter int P_KNEE = 6,
-  parameter int KP = 2048
+  parameter int FALL = 2,
+  parameter int KP = 2048,
+  parameter int P_BY_CODE = 0,
+  parameter int CODE_FLOOR = 4,
+  parameter int G_FIRST = 0
 );
 
   // Block figures at one corner, from the block benches
@@ -26,6 +30,8 @@ module ddr_loop_model #(
   real t_step = 10.0e-12;
   real t_release = 20.0e-9;    // pd falls
   real t_output = 0.6e-9;      // output bridge and gate driver
+  real t_sample = 0.3e-9;      // beat sampler clock to output
+  real dither_share = 1.0;     // dither unit against a whole unit
 
   // Load: ramp from 0 to i_start, then the edge to i_end
   real i_start = 1.0e-3, i_end = 8.0e-3;
@@ -34,6 +40,11 @@ module ddr_loop_model #(
   real t_stop = 6.0e-6;
   integer preset_code = 4;
 
+  // Rest phase: an OUT phase kick in cycles, long enough before the edge for the loop to rest again
+  real phase_kick = 0.0;
+  real t_kick = 0.75e-6;
+  logic kicked = 1'b0;
+
   // Loop state
   real vout, vsense, vin, i_load, i_array, f_out;
   real phase_ref = 0.0, phase_out = 0.0, time_s = 0.0;
@@ -41,11 +52,12 @@ module ddr_loop_model #(
   logic [6:0] seg;
   logic [3:0] bin;
   logic dither;
-  integer units, units_applied = 0;
+  real units, units_applied = 0.0;
   integer wave_vout = 0, wave_input = 0, wave_load = 0;
   string wave_name;
 
-  ddr_ctrl #(.G_MAX(G_MAX), .P_KNEE(P_KNEE), .KP(KP)) control (
+  ddr_ctrl #(.G_MAX(G_MAX), .P_KNEE(P_KNEE), .FALL(FALL), .KP(KP), .P_BY_CODE(P_BY_CODE),
+             .CODE_FLOOR(CODE_FLOOR), .G_FIRST(G_FIRST)) control (
     .clk(clk), .pd(pd), .a(a), .b(b), .preset(preset_code[6:0]),
     .seg(seg), .bin(bin), .dither(dither)
   );
@@ -68,7 +80,8 @@ module ddr_loop_model #(
   endfunction
 
   // Count units on, after the output bridges and gate drivers
-  always_comb units = 16 * $countones(seg) + 8 * bin[3] + 4 * bin[2] + 2 * bin[1] + bin[0] + dither;
+  always @(seg, bin, dither) units = 16 * $countones(seg) + 8 * bin[3] + 4 * bin[2] + 2 * bin[1] + bin[0]
+                                    + dither_share * dither;
   always @(units) units_applied <= #(t_output * 1.0e12) units;
 
   // Read a real plusarg when given
@@ -87,6 +100,11 @@ module ddr_loop_model #(
     take("iq", iq);
     take("duty", duty);
     take("spacing", spacing);
+    take("t_output", t_output);
+    take("t_sample", t_sample);
+    take("dither_share", dither_share);
+    take("phase_kick", phase_kick);
+    take("t_kick", t_kick);
     take("i_start", i_start);
     take("i_end", i_end);
     take("t_ramp_start", t_ramp_start);
@@ -122,14 +140,18 @@ module ddr_loop_model #(
         vsense = vsense + (vout - vsense) * (1.0 - $exp(-t_step / tau_sense));
         f_out = clamp(f0 + kvco * (vsense - vref), fmin_ratio * f0, fmax_ratio * f0);
         phase_out = phase_out + f_out * t_step;
+        if (time_s >= t_kick && !kicked) begin
+          phase_out = phase_out + phase_kick;
+          kicked = 1'b1;
+        end
         phase_ref = phase_ref + f0 * t_step;
 
         // Sample taps 0 and 2 on the REF edge, 72 degrees apart
         if (phase_ref >= 1.0) begin
           phase_ref = phase_ref - 1.0;
           clk = 1'b1;
-          a <= #(300) square(phase_out);
-          b <= #(300) square(phase_out - spacing);
+          a <= #(t_sample * 1.0e12) square(phase_out);
+          b <= #(t_sample * 1.0e12) square(phase_out - spacing);
         end
         if (phase_ref >= 0.5 && clk) clk = 1'b0;
       end

@@ -1,0 +1,94 @@
+# Loop model waveform figures
+
+namespace eval loopfig {}
+
+# Read a PWL source written by the model as a flat list of time and value
+proc loopfig::read {path} {
+    if {![file readable $path]} {
+        error "$path: waveform missing"
+    }
+    set handle [open $path]
+    set text [::read $handle]
+    close $handle
+
+    set wave {}
+    set last -1.0
+    foreach line [split $text \n] {
+        if {![regexp {^\+\s*(\S+)\s+(\S+)\s*$} $line -> time value]} {
+            continue
+        }
+        foreach number [list $time $value] {
+            if {![string is double -strict $number] || [string match -nocase *n* $number]} {
+                error "$path: garbled point \"[string trim $line]\""
+            }
+        }
+        if {$time <= $last} {
+            error "$path: time $time does not rise"
+        }
+        set last $time
+        lappend wave $time $value
+    }
+    if {[llength $wave] < 4} {
+        error "$path: fewer than two points"
+    }
+    return $wave
+}
+
+# Values between two times
+proc loopfig::span {wave from to} {
+    set values {}
+    foreach {time value} $wave {
+        if {$time >= $from && $time <= $to} {
+            lappend values $value
+        }
+    }
+    if {[llength $values] == 0} {
+        error "no point between $from and $to s"
+    }
+    return $values
+}
+
+# The model writes one point a nanosecond, so a plain mean is the time average.
+proc loopfig::mean {wave from to} {
+    set values [span $wave $from $to]
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+proc loopfig::peak_to_peak {wave from to} {
+    set values [span $wave $from $to]
+    return [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
+}
+
+# Droop below the mean ahead of the edge, with the time of the minimum
+proc loopfig::droop {wave edge before_from until} {
+    set before [mean $wave $before_from $edge]
+    set lowest Inf
+    set when {}
+    foreach {time value} $wave {
+        if {$time >= $edge && $time <= $until && $value < $lowest} {
+            set lowest $value
+            set when $time
+        }
+    }
+    if {$when eq {}} {
+        error "no point between $edge and $until s"
+    }
+    return [dict create droop_v [expr {$before - $lowest}] at $when]
+}
+
+# Largest of named figures, as a pair of name and value
+proc loopfig::worst {figures} {
+    if {[dict size $figures] == 0} {
+        error "no figures to pick from"
+    }
+    set pick {}
+    dict for {name value} $figures {
+        if {![string is double -strict $value]} {
+            error "figure $name is not a number: '$value'"
+        }
+        if {$pick eq {} || $value > [lindex $pick 1]} {
+            set pick [list $name $value]
+        }
+    }
+    return $pick
+}

@@ -1,0 +1,123 @@
+# Loop model trials of the droop and light-load levers
+
+source [file join [file dirname [info script]] loop_runs.tcl]
+
+# Block figures per corner, copied from the model bench's printout
+# Each comes from signoff sim signoff/demi_droop.toml model --corner X on the schematics.
+set corners {
+    tt {vdd 1.80 f0 160.806e6 kvco 383.875e6 fmin_ratio 0.615878 fmax_ratio 1.34286
+        tau_sense 5.565e-9 r_unit 2286.98 iq 237.365e-6}
+    ss {vdd 1.62 f0 108.470e6 kvco 312.925e6 fmin_ratio 0.632608 fmax_ratio 1.33469
+        tau_sense 5.779e-9 r_unit 2775.33 iq 160.0e-6}
+    ff {vdd 1.98 f0 182.362e6 kvco 434.825e6 fmin_ratio 0.567184 fmax_ratio 1.41868
+        tau_sense 6.115e-9 r_unit 1990.47 iq 331.358e-6}
+}
+
+# Trials: controller parameters, then block changes as factors (kvco, tau_sense) or values
+set trial_list {
+    base          {}                                       {}
+    dither_half   {}                                       {dither_share 0.5}
+    dither_quarter {}                                      {dither_share 0.25}
+    floor_1       {CODE_FLOOR 1}                           {}
+    floor_2       {CODE_FLOOR 2}                           {}
+    kp_4          {KP 1024}                                {}
+    kp_16         {KP 4096}                                {}
+    p_code        {P_BY_CODE 1}                            {}
+    p_code_kp_16  {P_BY_CODE 1 KP 4096}                    {}
+    knee_8        {P_KNEE 8}                               {}
+    knee_12       {P_KNEE 12}                              {}
+    fall_1        {FALL 1}                                 {}
+    fall_1_knee_4 {FALL 1 P_KNEE 4}                        {}
+    gmax_128_knee_4 {G_MAX 128 P_KNEE 4}                   {}
+    first_step    {G_FIRST 64}                             {}
+    kvco_1.5      {P_KNEE 4 KP 1365}                       {kvco 1.5}
+    lag_half      {}                                       {tau_sense 0.5}
+    output_0.3    {}                                       {t_output 0.3e-9}
+}
+
+set trials [dict create]
+foreach {name parameters adjust} $trial_list {
+    dict set trials $name [list $parameters $adjust]
+}
+
+# Block arguments of one corner with a trial's changes
+proc block_arguments {figures adjust} {
+    foreach name {kvco tau_sense} {
+        if {[dict exists $adjust $name]} {
+            dict set figures $name [expr {[dict get $figures $name] * [dict get $adjust $name]}]
+        }
+    }
+    foreach name {dither_share t_output t_sample} {
+        if {[dict exists $adjust $name]} {
+            dict set figures $name [dict get $adjust $name]
+        }
+    }
+    set arguments {}
+    dict for {name value} $figures {
+        lappend arguments +$name=$value
+    }
+    return $arguments
+}
+
+# Worst of the three corners, in mV with the corner named
+proc worst_corner {results key} {
+    set values [dict create]
+    dict for {corner result} $results {
+        dict set values $corner [dict get $result $key]
+    }
+    lassign [loopfig::worst $values] corner value
+    return [format "%.1f mV (%s)" [expr {$value * 1e3}] $corner]
+}
+
+proc run_trial {name parameters adjust} {
+    global corners
+    set work [file normalize [file join build model_trials $name]]
+    file delete -force $work
+    file mkdir $work
+    set image [looprun::compile $work $parameters]
+    set results [dict create]
+    foreach corner {ss tt ff} {
+        puts "trials: $name at $corner"
+        set block [block_arguments [dict get $corners $corner] $adjust]
+        set result [dict create]
+        if {[catch {
+            set droops [looprun::phase_sweep $work $image $block]
+            dict set result droop [format "%.1f mV" [expr {[lindex [loopfig::worst $droops] 1] * 1e3}]]
+        } message]} {
+            puts "trials: $name at $corner: $message"
+            dict set result droop "no minimum, rings"
+        }
+        set regulation [looprun::regulate $work $image $block]
+        set light [looprun::light_load $work $image $block]
+        dict set result ripple_5ma [dict get $regulation ripple_v]
+        dict set result ripple_light [dict get $light ripple_v]
+        dict set result mean_light [dict get $light mean_v]
+        dict set results $corner $result
+    }
+
+    set row [list $name $parameters $adjust]
+    foreach corner {ss tt ff} {
+        lappend row [dict get $results $corner droop]
+    }
+    lappend row [worst_corner $results ripple_5ma] [worst_corner $results ripple_light]
+    set handle [open [file join $work result.txt] w]
+    puts $handle [join $row " | "]
+    dict for {corner result} $results {
+        puts $handle "$corner: $result"
+    }
+    close $handle
+    puts "trial: [join $row { | }]"
+}
+
+# Run the trials named on the command line, or all of them
+set names [expr {$argc > 0 ? $argv : [dict keys $trials]}]
+foreach name $names {
+    if {![dict exists $trials $name]} {
+        puts stderr "trials: no trial $name"
+        exit 1
+    }
+}
+foreach name $names {
+    lassign [dict get $trials $name] parameters adjust
+    run_trial $name $parameters $adjust
+}

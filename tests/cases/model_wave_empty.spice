@@ -1,0 +1,2 @@
+* waveform cut off before its first point
+vmodel_vout vout 0 pwl(

@@ -1,0 +1,6 @@
+* waveform with a garbled point
+vmodel_vout vout 0 pwl(
++ 0.0000e+00 1.400000
++ 1.0000e-09 nan
++ 2.0000e-09 1.400000
++ )

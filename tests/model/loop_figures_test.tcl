@@ -1,0 +1,59 @@
+# Loop model figure tests
+
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $root model loop_figures.tcl]
+
+set passed 0
+set failed 0
+
+# Report one case
+proc report {name ok detail} {
+    global passed failed
+    if {$ok} {
+        incr passed
+        puts "model figure tests: $name passed"
+    } else {
+        incr failed
+        puts "model figure tests: $name FAILED: $detail"
+    }
+}
+
+proc near {value expected} {
+    return [expr {abs($value - $expected) < 1e-9}]
+}
+
+proc case_path {name} {
+    global root
+    return [file join $root tests cases model_wave_$name.spice]
+}
+
+# Measure the known waveform
+set wave [loopfig::read [case_path good]]
+set droop [loopfig::droop $wave 1e-6 0.9e-6 3e-6]
+report droop [expr {[near [dict get $droop droop_v] 0.15] && [near [dict get $droop at] 1.05e-6]}] $droop
+set ripple [loopfig::peak_to_peak $wave 4e-6 6e-6]
+report ripple [near $ripple 0.02] $ripple
+set mean [loopfig::mean $wave 4e-6 6e-6]
+report mean [expr {abs($mean - 1.40) < 1e-3}] $mean
+
+# Pick the worst in both orders
+set first [loopfig::worst {0.100 0.131 0.550 0.148}]
+set second [loopfig::worst {0.550 0.148 0.100 0.131}]
+report worst [expr {$first eq {0.550 0.148} && $second eq {0.550 0.148}}] "$first, $second"
+
+# Expect every broken input to fail
+foreach {name script expected} {
+    missing  {loopfig::read [case_path absent]}                 "waveform missing"
+    garbled  {loopfig::read [case_path garbled]}                "garbled point"
+    backwards {loopfig::read [case_path backwards]}             "does not rise"
+    empty    {loopfig::read [case_path empty]}                  "fewer than two points"
+    window   {loopfig::peak_to_peak $wave 7e-6 8e-6}            "no point between"
+    no_phase {loopfig::worst {}}                                "no figures"
+    text     {loopfig::worst {0.1 0.12 0.2 abc}}                "not a number"
+} {
+    set ok [expr {[catch $script message] == 1}]
+    report $name [expr {$ok && [string match *$expected* $message]}] $message
+}
+
+puts "model figure tests: $passed passed, $failed failed"
+exit [expr {$failed > 0}]
