@@ -7,6 +7,8 @@ module ddr_loop_model #(
   parameter int FALL = 2,
   parameter int KP = 2048,
   parameter int P_BY_CODE = 0,
+  parameter int P_CAP = 127,
+  parameter int P_SHIFT = 3,
   parameter int CODE_FLOOR = 4,
   parameter int G_FIRST = 0
 );
@@ -57,7 +59,7 @@ module ddr_loop_model #(
   string wave_name;
 
   ddr_ctrl #(.G_MAX(G_MAX), .P_KNEE(P_KNEE), .FALL(FALL), .KP(KP), .P_BY_CODE(P_BY_CODE),
-             .CODE_FLOOR(CODE_FLOOR), .G_FIRST(G_FIRST)) control (
+             .P_CAP(P_CAP), .P_SHIFT(P_SHIFT), .CODE_FLOOR(CODE_FLOOR), .G_FIRST(G_FIRST)) control (
     .clk(clk), .pd(pd), .a(a), .b(b), .preset(preset_code[6:0]),
     .seg(seg), .bin(bin), .dither(dither)
   );

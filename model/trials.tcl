@@ -33,6 +33,12 @@ set trial_list {
     kvco_1.5      {P_KNEE 4 KP 1365}                       {kvco 1.5}
     lag_half      {}                                       {tau_sense 0.5}
     output_0.3    {}                                       {t_output 0.3e-9}
+    kp_12         {KP 3072}                                {}
+    p_code_floor_1 {P_BY_CODE 1 CODE_FLOOR 1}              {}
+    cap_4_kp_12   {P_BY_CODE 1 P_CAP 4 P_SHIFT 2 KP 3072 CODE_FLOOR 1} {}
+    cap_4_kp_16   {P_BY_CODE 1 P_CAP 4 P_SHIFT 2 KP 4096 CODE_FLOOR 1} {}
+    cap_8_kp_16   {P_BY_CODE 1 P_CAP 8 P_SHIFT 3 KP 4096 CODE_FLOOR 1} {}
+    cap_4_kp_12_dither_half {P_BY_CODE 1 P_CAP 4 P_SHIFT 2 KP 3072 CODE_FLOOR 1} {dither_share 0.5}
 }
 
 set trials [dict create]

@@ -5,7 +5,9 @@ module ddr_ctrl #(
   parameter int P_KNEE = 6,     // beat period in cycles where g starts to fall
   parameter int FALL = 2,       // g falls as 1/P^FALL beyond the knee, FALL 1 or 2
   parameter int KP = 2048,      // proportional gain in Q.8 unit-cycles, 8 unit-cycles
-  parameter int P_BY_CODE = 0,  // 1 scales p by code/8
+  parameter int P_BY_CODE = 0,  // 1 scales p by min(code, P_CAP) / 2^P_SHIFT
+  parameter int P_CAP = 127,
+  parameter int P_SHIFT = 3,
   parameter int CODE_FLOOR = 4, // least code in the step and p products
   parameter int G_FIRST = 0     // Q0.10 gain of the first change after rest, 0 for no step
 ) (
@@ -87,17 +89,20 @@ module ddr_ctrl #(
   localparam logic [64*PROPORTIONAL_BITS-1:0] DECAY_NARROW = proportional_table(2, 1);
   localparam logic [64*PROPORTIONAL_BITS-1:0] DECAY_WIDE = proportional_table(3, 1);
 
-  // p scaled by code/8 grows by up to four bits
+  // p scaled by the code grows by up to 7 - P_SHIFT bits
   localparam int SCALED_BITS = P_BY_CODE == 0 ? PROPORTIONAL_BITS
-                             : PROPORTIONAL_BITS + 4 > 15 ? 15 : PROPORTIONAL_BITS + 4;
+                             : PROPORTIONAL_BITS + 7 - P_SHIFT > 15 ? 15
+                             : PROPORTIONAL_BITS + 7 - P_SHIFT;
 
   function automatic logic [SCALED_BITS-1:0] scaled(input logic [PROPORTIONAL_BITS-1:0] value,
                                                      input logic [6:0] scale);
     logic [PROPORTIONAL_BITS+6:0] product;
+    logic [6:0] capped;
     if (P_BY_CODE == 0) return SCALED_BITS'(value);
-    product = {7'b0, value} * {{PROPORTIONAL_BITS{1'b0}}, scale};
-    if ((product >> 3) > (1 << SCALED_BITS) - 1) return '1;
-    return SCALED_BITS'(product >> 3);
+    capped = scale > 7'(P_CAP) ? 7'(P_CAP) : scale;
+    product = {7'b0, value} * {{PROPORTIONAL_BITS{1'b0}}, capped};
+    if ((product >> P_SHIFT) > (1 << SCALED_BITS) - 1) return '1;
+    return SCALED_BITS'(product >> P_SHIFT);
   endfunction
 
   // Step of the first change after rest

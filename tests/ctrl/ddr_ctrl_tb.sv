@@ -94,7 +94,7 @@ module ddr_ctrl_tb;
   function automatic int scaled(input int value, input int scale);
     int product;
     if (dut.P_BY_CODE == 0) return value;
-    product = (value * scale) / 8;
+    product = (value * (scale > dut.P_CAP ? dut.P_CAP : scale)) >> dut.P_SHIFT;
     return product > 32767 ? 32767 : product;
   endfunction
 
