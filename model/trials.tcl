@@ -39,8 +39,16 @@ set trial_list {
     cap_4_kp_16   {P_BY_CODE 1 P_CAP 4 P_SHIFT 2 KP 4096 CODE_FLOOR 1} {}
     cap_8_kp_16   {P_BY_CODE 1 P_CAP 8 P_SHIFT 3 KP 4096 CODE_FLOOR 1} {}
     cap_4_kp_12_dither_half {P_BY_CODE 1 P_CAP 4 P_SHIFT 2 KP 3072 CODE_FLOOR 1} {dither_share 0.5}
+    cap_4_kp_14   {P_BY_CODE 1 P_CAP 4 P_SHIFT 2 KP 3584 CODE_FLOOR 1} {}
+    cap_4_kp_16_dither_half {P_BY_CODE 1 P_CAP 4 P_SHIFT 2 KP 4096 CODE_FLOOR 1} {dither_share 0.5}
+    cap_4_kp_16_gmax_48 {P_BY_CODE 1 P_CAP 4 P_SHIFT 2 KP 4096 CODE_FLOOR 1 G_MAX 48} {}
+    cap_4_kp_20   {P_BY_CODE 1 P_CAP 4 P_SHIFT 2 KP 5120 CODE_FLOOR 1} {}
+    cap_4_kp_16_gmax_32 {P_BY_CODE 1 P_CAP 4 P_SHIFT 2 KP 4096 CODE_FLOOR 1 G_MAX 32} {}
+    cap_4_kp_14_gmax_48 {P_BY_CODE 1 P_CAP 4 P_SHIFT 2 KP 3584 CODE_FLOOR 1 G_MAX 48} {}
 }
 
+# Every trial starts from the first cut's controller
+set first_cut {G_MAX 64 P_KNEE 6 FALL 2 KP 2048 P_BY_CODE 0 P_CAP 127 P_SHIFT 3 CODE_FLOOR 4 G_FIRST 0}
 set trials [dict create]
 foreach {name parameters adjust} $trial_list {
     dict set trials $name [list $parameters $adjust]
@@ -75,8 +83,9 @@ proc worst_corner {results key} {
     return [format "%.1f mV (%s)" [expr {$value * 1e3}] $corner]
 }
 
-proc run_trial {name parameters adjust} {
-    global corners
+proc run_trial {name changes adjust} {
+    global corners first_cut
+    set parameters [dict merge $first_cut $changes]
     set work [file normalize [file join build model_trials $name]]
     file delete -force $work
     file mkdir $work
@@ -101,7 +110,7 @@ proc run_trial {name parameters adjust} {
         dict set results $corner $result
     }
 
-    set row [list $name $parameters $adjust]
+    set row [list $name $changes $adjust]
     foreach corner {ss tt ff} {
         lappend row [dict get $results $corner droop]
     }
@@ -124,6 +133,6 @@ foreach name $names {
     }
 }
 foreach name $names {
-    lassign [dict get $trials $name] parameters adjust
-    run_trial $name $parameters $adjust
+    lassign [dict get $trials $name] changes adjust
+    run_trial $name $changes $adjust
 }

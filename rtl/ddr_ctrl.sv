@@ -1,14 +1,14 @@
 // Digital LDO controller
 
 module ddr_ctrl #(
-  parameter int G_MAX = 64,     // Q0.10 below 1024, a sixteenth of the code per quarter
+  parameter int G_MAX = 48,     // Q0.10 below 1024, 3/64 of the code per quarter
   parameter int P_KNEE = 6,     // beat period in cycles where g starts to fall
   parameter int FALL = 2,       // g falls as 1/P^FALL beyond the knee, FALL 1 or 2
-  parameter int KP = 2048,      // proportional gain in Q.8 unit-cycles, 8 unit-cycles
-  parameter int P_BY_CODE = 0,  // 1 scales p by min(code, P_CAP) / 2^P_SHIFT
-  parameter int P_CAP = 127,
-  parameter int P_SHIFT = 3,
-  parameter int CODE_FLOOR = 4, // least code in the step and p products
+  parameter int KP = 4096,      // proportional gain in Q.8 unit-cycles, 16 unit-cycles
+  parameter int P_BY_CODE = 1,  // 1 scales p by min(code, P_CAP) / 2^P_SHIFT
+  parameter int P_CAP = 4,      // p falls below a code of 4 units, where one unit is a large share
+  parameter int P_SHIFT = 2,
+  parameter int CODE_FLOOR = 1, // least code in the step and p products
   parameter int G_FIRST = 0     // Q0.10 gain of the first change after rest, 0 for no step
 ) (
   input  logic       clk,
