@@ -11,12 +11,15 @@ CTRL_LOG ?= build/ctrl/logs
 CTRL_TIMEOUT ?= 300
 
 # KP settings run besides the default, and one setting for a single run
+# CTRL_FIRST_CUT=1 runs the first cut's law (G_MAX 64, KP 2048, plain p, code floor 4).
 CTRL_SWEEP := 0 256 65535
 CTRL_KP ?=
-CTRL_DEFINES := $(if $(CTRL_KP),-DCTRL_KP=$(CTRL_KP))
-CTRL_OUT := $(CTRL_BUILD)$(if $(CTRL_KP),/kp$(CTRL_KP))
+CTRL_FIRST_CUT ?=
+CTRL_DEFINES := $(if $(CTRL_KP),-DCTRL_KP=$(CTRL_KP)) $(if $(CTRL_FIRST_CUT),-DCTRL_FIRST_CUT)
+CTRL_OUT := $(CTRL_BUILD)$(if $(CTRL_KP),/kp$(CTRL_KP))$(if $(CTRL_FIRST_CUT),/kp_first_cut)
 
-.PHONY: ctrl-cells ctrl-test ctrl-verilator ctrl-icarus ctrl-reset ctrl-sweep ctrl-selftest ctrl-synth cosim cosim-smoke
+.PHONY: ctrl-cells ctrl-test ctrl-verilator ctrl-icarus ctrl-reset ctrl-sweep ctrl-selftest ctrl-synth cosim cosim-smoke \
+        model-trials
 
 ctrl-test: ctrl-verilator ctrl-icarus ctrl-reset ctrl-sweep
 
@@ -47,17 +50,24 @@ ctrl-reset: $(CTRL_BUILD)/icarus/ddr_ctrl_reset_tb.vvp
 	@mkdir -p $(CTRL_LOG)
 	set -o pipefail; timeout $(CTRL_TIMEOUT) vvp -n $< 2>&1 | tee $(CTRL_LOG)/reset.log
 
-# Run both benches at each KP of the sweep
+# Run both benches at each KP of the sweep and with the first cut's law
 ctrl-sweep:
 	for kp in $(CTRL_SWEEP); do \
 	  $(MAKE) --no-print-directory -f mk/ctrl.mk ctrl-verilator ctrl-icarus CTRL_KP=$$kp \
 	    CTRL_LOG=$(CTRL_LOG)/kp$$kp || exit 1; \
 	done
+	$(MAKE) --no-print-directory -f mk/ctrl.mk ctrl-verilator ctrl-icarus CTRL_FIRST_CUT=1 \
+	  CTRL_LOG=$(CTRL_LOG)/kp_first_cut
 
 # Test the summary parser and the loop model's figures
 ctrl-selftest:
 	tclsh tests/ctrl/summary_test.tcl
 	tclsh tests/model/loop_figures_test.tcl
+
+# Run the loop model trials, all or those named in MODEL_TRIALS
+MODEL_TRIALS ?=
+model-trials:
+	tclsh model/trials.tcl $(MODEL_TRIALS)
 
 # Synthesise once for a cell count
 ctrl-synth: $(CTRL_RTL)

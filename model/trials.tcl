@@ -45,6 +45,9 @@ set trial_list {
     cap_4_kp_20   {P_BY_CODE 1 P_CAP 4 P_SHIFT 2 KP 5120 CODE_FLOOR 1} {}
     cap_4_kp_16_gmax_32 {P_BY_CODE 1 P_CAP 4 P_SHIFT 2 KP 4096 CODE_FLOOR 1 G_MAX 32} {}
     cap_4_kp_14_gmax_48 {P_BY_CODE 1 P_CAP 4 P_SHIFT 2 KP 3584 CODE_FLOOR 1 G_MAX 48} {}
+    cap_4_kp_16_gmax_48_lag_2 {P_BY_CODE 1 P_CAP 4 P_SHIFT 2 KP 4096 CODE_FLOOR 1 G_MAX 48} {tau_sense 2.0}
+    cap_4_kp_16_lag_2 {P_BY_CODE 1 P_CAP 4 P_SHIFT 2 KP 4096 CODE_FLOOR 1} {tau_sense 2.0}
+    base_lag_2    {}                                       {tau_sense 2.0}
 }
 
 # Every trial starts from the first cut's controller

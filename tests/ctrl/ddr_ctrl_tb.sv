@@ -17,8 +17,10 @@ module ddr_ctrl_tb;
   logic [3:0] bin;
   logic       dither;
 
-  // Override KP with the CTRL_KP macro
-`ifdef CTRL_KP
+  // Override KP with the CTRL_KP macro, or run the first cut's law with CTRL_FIRST_CUT
+`ifdef CTRL_FIRST_CUT
+  ddr_ctrl #(.G_MAX(64), .KP(2048), .P_BY_CODE(0), .CODE_FLOOR(4)) dut (
+`elsif CTRL_KP
   ddr_ctrl #(.KP(`CTRL_KP)) dut (
 `else
   ddr_ctrl dut (
@@ -442,7 +444,8 @@ module ddr_ctrl_tb;
     logic [1:0] seen;
 
     $timeformat(-9, 1, " ns", 0);
-    $display("controller bench, G_MAX %0d, P_KNEE %0d, KP %0d", dut.G_MAX, dut.P_KNEE, dut.KP);
+    $display("controller bench, G_MAX %0d, P_KNEE %0d, KP %0d, p by code %0d (cap %0d, shift %0d), floor %0d",
+             dut.G_MAX, dut.P_KNEE, dut.KP, dut.P_BY_CODE, dut.P_CAP, dut.P_SHIFT, dut.CODE_FLOOR);
 
     // Wake and soft start
     wake(40, 0.1);
