@@ -1,7 +1,7 @@
 // Digital LDO controller
 
 module ddr_ctrl #(
-  parameter int G_MAX = 48,     // Q0.10 below 1024, 3/64 of the code per quarter
+  parameter int G_MAX = 64,     // Q0.10 below 1024, a sixteenth of the code per quarter
   parameter int P_KNEE = 6,     // beat period in cycles where g starts to fall
   parameter int FALL = 2,       // g falls as 1/P^FALL beyond the knee, FALL 1 or 2
   parameter int KP = 4096,      // proportional gain in Q.8 unit-cycles, 16 unit-cycles
