@@ -48,6 +48,9 @@ set trial_list {
     cap_4_kp_16_gmax_48_lag_2 {P_BY_CODE 1 P_CAP 4 P_SHIFT 2 KP 4096 CODE_FLOOR 1 G_MAX 48} {tau_sense 2.0}
     cap_4_kp_16_lag_2 {P_BY_CODE 1 P_CAP 4 P_SHIFT 2 KP 4096 CODE_FLOOR 1} {tau_sense 2.0}
     base_lag_2    {}                                       {tau_sense 2.0}
+    cap_4_kp_16_knee_8 {P_BY_CODE 1 P_CAP 4 P_SHIFT 2 KP 4096 CODE_FLOOR 1 P_KNEE 8} {}
+    cap_4_kp_16_kvco_1.5 {P_BY_CODE 1 P_CAP 4 P_SHIFT 2 KP 2731 CODE_FLOOR 1 P_KNEE 4} {kvco 1.5}
+    cap_4_kp_16_lag_half {P_BY_CODE 1 P_CAP 4 P_SHIFT 2 KP 4096 CODE_FLOOR 1} {tau_sense 0.5}
 }
 
 # Every trial starts from the first cut's controller
