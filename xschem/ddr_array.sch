@@ -439,6 +439,8 @@ C {lab_pin.sym} 5680 800 0 1 {name=l268 lab=gate_d}
 C {lab_pin.sym} 5720 770 0 0 {name=l269 lab=vin}
 C {lab_pin.sym} 5720 800 0 0 {name=l270 lab=vin}
 T {2.78 kohm at ss, -40 C; L 0.18 for leakage} 5760 780 0 0 0.2 0.2 {}
+T {dither unit kept at one whole unit: a fraction of a unit leaves currents between two codes} 5760 860 0 0 0.2 0.2 {}
+T {that no code reaches, and the light load limit-cycles across that gap} 5760 885 0 0 0.2 0.2 {}
 C {capa.sym} 5600 1000 0 0 {name=Cwire_d m=1 value=2f}
 C {lab_pin.sym} 5600 970 0 0 {name=l271 lab=gate_d}
 C {lab_pin.sym} 5600 1030 0 0 {name=l272 lab=vss}
