@@ -64,10 +64,11 @@ ctrl-selftest:
 	tclsh tests/ctrl/summary_test.tcl
 	tclsh tests/model/loop_figures_test.tcl
 
-# Run the loop model trials, all or those named in MODEL_TRIALS
+# Run the loop model trials, all or those named in MODEL_TRIALS, on the blocks in MODEL_BLOCKS
 MODEL_TRIALS ?=
+MODEL_BLOCKS ?= narrow_clamp
 model-trials:
-	tclsh model/trials.tcl $(MODEL_TRIALS)
+	MODEL_BLOCKS=$(MODEL_BLOCKS) tclsh model/trials.tcl $(MODEL_TRIALS)
 
 # Synthesise once for a cell count
 ctrl-synth: $(CTRL_RTL)

@@ -3,14 +3,26 @@
 source [file join [file dirname [info script]] loop_runs.tcl]
 
 # Block figures per corner, copied from the model bench's printout
-# Each comes from signoff sim signoff/demi_droop.toml model --corner X on the schematics.
-set corners {
-    tt {vdd 1.80 f0 160.806e6 kvco 383.875e6 fmin_ratio 0.615878 fmax_ratio 1.34286
-        tau_sense 5.565e-9 r_unit 2286.98 iq 237.365e-6}
-    ss {vdd 1.62 f0 108.470e6 kvco 312.925e6 fmin_ratio 0.632608 fmax_ratio 1.33469
-        tau_sense 5.779e-9 r_unit 2775.33 iq 160.0e-6}
-    ff {vdd 1.98 f0 182.362e6 kvco 434.825e6 fmin_ratio 0.567184 fmax_ratio 1.41868
-        tau_sense 6.115e-9 r_unit 1990.47 iq 331.358e-6}
+# Each set comes from signoff sim signoff/demi_droop.toml model --corner X on the schematics:
+# wide_clamp at commit 9ff8e4e, narrow_clamp after the clamp moved to 0.7 and 1.3 of the rest
+# current (commit 5f5bd28).
+set block_sets {
+    wide_clamp {
+        tt {vdd 1.80 f0 160.806e6 kvco 383.875e6 fmin_ratio 0.615878 fmax_ratio 1.34286
+            tau_sense 5.565e-9 r_unit 2286.98 iq 237.365e-6}
+        ss {vdd 1.62 f0 108.470e6 kvco 312.925e6 fmin_ratio 0.632608 fmax_ratio 1.33469
+            tau_sense 5.779e-9 r_unit 2775.33 iq 160.0e-6}
+        ff {vdd 1.98 f0 182.362e6 kvco 434.825e6 fmin_ratio 0.567184 fmax_ratio 1.41868
+            tau_sense 6.115e-9 r_unit 1990.47 iq 331.358e-6}
+    }
+    narrow_clamp {
+        tt {vdd 1.80 f0 169.610e6 kvco 382.175e6 fmin_ratio 0.720851 fmax_ratio 1.18694
+            tau_sense 5.390e-9 r_unit 2286.98 iq 275.959e-6}
+        ss {vdd 1.62 f0 115.082e6 kvco 318.300e6 fmin_ratio 0.731362 fmax_ratio 1.17480
+            tau_sense 5.879e-9 r_unit 2775.33 iq 189.155e-6}
+        ff {vdd 1.98 f0 192.191e6 kvco 435.300e6 fmin_ratio 0.681558 fmax_ratio 1.22989
+            tau_sense 5.912e-9 r_unit 1990.47 iq 375.263e-6}
+    }
 }
 
 # Trials: controller parameters, then block changes as factors (kvco, tau_sense) or values
@@ -51,6 +63,10 @@ set trial_list {
     cap_4_kp_16_knee_8 {P_BY_CODE 1 P_CAP 4 P_SHIFT 2 KP 4096 CODE_FLOOR 1 P_KNEE 8} {}
     cap_4_kp_16_kvco_1.5 {P_BY_CODE 1 P_CAP 4 P_SHIFT 2 KP 2731 CODE_FLOOR 1 P_KNEE 4} {kvco 1.5}
     cap_4_kp_16_lag_half {P_BY_CODE 1 P_CAP 4 P_SHIFT 2 KP 4096 CODE_FLOOR 1} {tau_sense 0.5}
+    cap_4_kp_16_gmax_96 {P_BY_CODE 1 P_CAP 4 P_SHIFT 2 KP 4096 CODE_FLOOR 1 G_MAX 96} {}
+    cap_4_kp_16_gmax_128 {P_BY_CODE 1 P_CAP 4 P_SHIFT 2 KP 4096 CODE_FLOOR 1 G_MAX 128} {}
+    cap_4_kp_16_gmax_128_knee_4 {P_BY_CODE 1 P_CAP 4 P_SHIFT 2 KP 4096 CODE_FLOOR 1 G_MAX 128 P_KNEE 4} {}
+    cap_4_kp_24   {P_BY_CODE 1 P_CAP 4 P_SHIFT 2 KP 6144 CODE_FLOOR 1} {}
 }
 
 # Every trial starts from the first cut's controller
@@ -89,10 +105,11 @@ proc worst_corner {results key} {
     return [format "%.1f mV (%s)" [expr {$value * 1e3}] $corner]
 }
 
-proc run_trial {name changes adjust} {
-    global corners first_cut
+proc run_trial {blocks name changes adjust} {
+    global block_sets first_cut
+    set corners [dict get $block_sets $blocks]
     set parameters [dict merge $first_cut $changes]
-    set work [file normalize [file join build model_trials $name]]
+    set work [file normalize [file join build model_trials $blocks $name]]
     file delete -force $work
     file mkdir $work
     set image [looprun::compile $work $parameters]
@@ -127,10 +144,18 @@ proc run_trial {name changes adjust} {
         puts $handle "$corner: $result"
     }
     close $handle
-    puts "trial: [join $row { | }]"
+    puts "trial ($blocks): [join $row { | }]"
 }
 
-# Run the trials named on the command line, or all of them
+# Run the trials named on the command line, or all of them, on the block set in MODEL_BLOCKS
+set blocks narrow_clamp
+if {[info exists env(MODEL_BLOCKS)] && $env(MODEL_BLOCKS) ne ""} {
+    set blocks $env(MODEL_BLOCKS)
+}
+if {![dict exists $block_sets $blocks]} {
+    puts stderr "trials: no block set $blocks"
+    exit 1
+}
 set names [expr {$argc > 0 ? $argv : [dict keys $trials]}]
 foreach name $names {
     if {![dict exists $trials $name]} {
@@ -140,5 +165,5 @@ foreach name $names {
 }
 foreach name $names {
     lassign [dict get $trials $name] changes adjust
-    run_trial $name $changes $adjust
+    run_trial $blocks $name $changes $adjust
 }
