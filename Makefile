@@ -50,19 +50,24 @@ sim: all
 
 # Run the block benches once at the crossings of the ranges, outside CI
 CROSSING_CORNERS := slow_cold_high fast_hot_low slow_low_passives fast_high_passives
-CROSSING_BENCHES := ccorange senselag dff unitres
+CROSSING_BENCHES := ccorange senselag dff unitres vipair vcopair
 
+# Each run keeps its own folder, since signoff empties its output folder on every call.
 crossings: all
 	@mkdir -p build/crossings
+	@status=0; \
 	for bench in $(CROSSING_BENCHES); do \
 	    for corner in $(CROSSING_CORNERS); do \
 	        echo "crossings: $$bench at $$corner"; \
-	        signoff sim benches/crossings.toml $$bench --corner $$corner \
-	            > build/crossings/$$bench.$$corner.log 2>&1 || echo "crossings: $$bench at $$corner failed"; \
-	        grep -E "^[a-z_0-9]+ = " build/signoff/crossings.sim.$$bench/spec/$$bench/$$corner/run.log \
-	            > build/crossings/$$bench.$$corner.figures || echo "crossings: $$bench at $$corner printed no figures"; \
+	        run=build/crossings/$$bench.$$corner; \
+	        signoff sim benches/crossings.toml $$bench --corner $$corner --out $$run \
+	            > $$run.log 2>&1 || { echo "crossings: $$bench at $$corner failed"; status=1; }; \
+	        grep -E "^[a-z_0-9]+ = " $$run/spec/$$bench/$$corner/run.log > $$run.figures \
+	            || { echo "crossings: $$bench at $$corner printed no figures"; status=1; }; \
+	        sed 's/^/crossings:   /' $$run.figures; \
 	    done; \
-	done
+	done; \
+	exit $$status
 
 # Test the measurement scripts on known waveforms
 measure-test:
