@@ -53,10 +53,10 @@ C {lab_pin.sym} 2360 400 0 0 {name=l24 sig_type=std_logic lab=pdb}
 C {lab_pin.sym} 2400 400 0 0 {name=l25 sig_type=std_logic lab=vss}
 T {1/0.5: 2 kohm on, low leakage off} 2420 440 0 0 0.2 0.2 {}
 T {Divider compensation, ref side} 0 680 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 800 0 0 {name=Ctop_ref model=cap_mim_m3_1 W=3.3 L=3.3 MF=5 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 800 0 0 {name=Ctop_ref model=cap_mim_m3_1 W=3.15 L=3.15 MF=4 spiceprefix=X}
 C {lab_pin.sym} 0 770 0 0 {name=l26 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 0 830 0 0 {name=l27 sig_type=std_logic lab=div_ref}
-T {5 units, 119 fF: 1.37 x the 87 fF that balances the 65 fF of gate and ladder on the tap, so that a step never lands short at the low MIM corner (-16 %)} 40 840 0 0 0.2 0.2 {}
+T {4 units, 87 fF: 4/3 of the 65 fF of converter gate and ladder on the tap} 40 840 0 0 0.2 0.2 {}
 T {Divider, out side: 7 x 80 kohm, tap at 4/7} 0 1080 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po.sym} 0 1200 0 0 {name=Rout0 W=0.35 L=81.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1170 0 0 {name=l28 sig_type=std_logic lab=vout}
@@ -100,7 +100,7 @@ C {lab_pin.sym} 2360 1200 0 0 {name=l51 sig_type=std_logic lab=pdb}
 C {lab_pin.sym} 2400 1200 0 0 {name=l52 sig_type=std_logic lab=vss}
 T {1/0.5: 2 kohm on, low leakage off} 2420 1240 0 0 0.2 0.2 {}
 T {Divider compensation, out side} 0 1480 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1600 0 0 {name=Ctop_out model=cap_mim_m3_1 W=3.3 L=3.3 MF=5 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1600 0 0 {name=Ctop_out model=cap_mim_m3_1 W=3.15 L=3.15 MF=4 spiceprefix=X}
 C {lab_pin.sym} 0 1570 0 0 {name=l53 sig_type=std_logic lab=vout}
 C {lab_pin.sym} 0 1630 0 0 {name=l54 sig_type=std_logic lab=div_out}
-T {5 units, 119 fF: 1.37 x the 87 fF that balances the 65 fF of gate and ladder on the tap, so that a step never lands short at the low MIM corner (-16 %)} 40 1640 0 0 0.2 0.2 {}
+T {4 units, 87 fF: 4/3 of the 65 fF of converter gate and ladder on the tap} 40 1640 0 0 0.2 0.2 {}

@@ -41,21 +41,23 @@ Results
 +----------+---------------------+----------------+--------------+-------------------+--------------------+--------------------+----------+
 | Bench    | Figure              | slow_cold_high | fast_hot_low | slow_low_passives | fast_high_passives | Limit              | Met      |
 +==========+=====================+================+==============+===================+====================+====================+==========+
-| ccorange | kvco_mhz_per_v      | 375            | 433          | 412               | 355                | at least 250 MHz/V | yes      |
+| ccorange | kvco_mhz_per_v      | 374            | 440          | 414               | 352                | at least 250 MHz/V | yes      |
 +----------+---------------------+----------------+--------------+-------------------+--------------------+--------------------+----------+
-| ccorange | fmin_ratio          | 0.714          | 0.727        | 0.737             | 0.681              | at least 0.55      | yes      |
+| ccorange | fmin_ratio          | 0.716          | 0.728        | 0.736             | 0.682              | at least 0.55      | yes      |
 +----------+---------------------+----------------+--------------+-------------------+--------------------+--------------------+----------+
-| ccorange | fmax_ratio          | 1.217          | 1.166        | 1.172             | 1.231              | at most 1.45       | yes      |
+| ccorange | fmax_ratio          | 1.215          | 1.168        | 1.170             | 1.229              | at most 1.45       | yes      |
 +----------+---------------------+----------------+--------------+-------------------+--------------------+--------------------+----------+
-| ccorange | tap0_duty_pct       | 49.8           | 50.7         | 48.1              | 50.9               | 47 to 53 %         | yes      |
+| ccorange | tap0_duty_pct       | 49.9           | 50.7         | 48.2              | 50.9               | 47 to 53 %         | yes      |
 +----------+---------------------+----------------+--------------+-------------------+--------------------+--------------------+----------+
-| ccorange | tap2_duty_pct       | 49.9           | 51.2         | 49.0              | 52.6               | 47 to 53 %         | yes      |
+| ccorange | tap2_duty_pct       | 49.9           | 51.2         | 49.0              | 52.7               | 47 to 53 %         | yes      |
 +----------+---------------------+----------------+--------------+-------------------+--------------------+--------------------+----------+
-| ccorange | f0_mhz              | 126            | 235          | 148               | 164                | reported           | reported |
+| ccorange | f0_mhz              | 125            | 235          | 148               | 163                | reported           | reported |
 +----------+---------------------+----------------+--------------+-------------------+--------------------+--------------------+----------+
-| senselag | lag_ns              | 13.2           | 13.0         | 17.0              | 10.7               | at most 20 ns      | yes      |
+| senselag | lag_ns              | 17.7           | 19.0         | 25.3              | 13.9               | at most 20 ns      | no       |
 +----------+---------------------+----------------+--------------+-------------------+--------------------+--------------------+----------+
-| senselag | lag_small_ns        | 10.1           | 11.3         | 12.9              | 9.3                | reported           | reported |
+| senselag | lag_ns (119 fF)     | 13.2           | 13.0         | 17.0              | 10.7               | at most 20 ns      | yes      |
++----------+---------------------+----------------+--------------+-------------------+--------------------+--------------------+----------+
+| senselag | lag_small_ns        | 14.2           | 15.7         | 17.0              | 12.3               | reported           | reported |
 +----------+---------------------+----------------+--------------+-------------------+--------------------+--------------------+----------+
 | dff      | resolve_ns          | 0.45           | 0.47         | 0.74              | 0.35               | at most 1.0 ns     | yes      |
 +----------+---------------------+----------------+--------------+-------------------+--------------------+--------------------+----------+
@@ -75,34 +77,40 @@ Results
 +----------+---------------------+----------------+--------------+-------------------+--------------------+--------------------+----------+
 | vipair   | ceiling_ratio       | 1.235          | 1.201        | 1.205             | 1.218              | reported           | reported |
 +----------+---------------------+----------------+--------------+-------------------+--------------------+--------------------+----------+
-| vcopair  | offset_trimmed_mv   | 0.96           | 0.58         | 0.01              | 0.49               | at most 15 mV      | yes      |
+| vcopair  | offset_trimmed_mv   | 0.42           | 0.62         | 0.07              | 0.64               | at most 15 mV      | yes      |
 +----------+---------------------+----------------+--------------+-------------------+--------------------+--------------------+----------+
-| vcopair  | fmin_ratio_trimmed  | 0.707          | 0.727        | 0.735             | 0.675              | at least 0.55      | yes      |
+| vcopair  | fmin_ratio_trimmed  | 0.714          | 0.727        | 0.736             | 0.681              | at least 0.55      | yes      |
 +----------+---------------------+----------------+--------------+-------------------+--------------------+--------------------+----------+
-| vcopair  | fmax_ratio_trimmed  | 1.224          | 1.167        | 1.172             | 1.241              | at most 1.45       | yes      |
+| vcopair  | fmax_ratio_trimmed  | 1.217          | 1.167        | 1.171             | 1.234              | at most 1.45       | yes      |
 +----------+---------------------+----------------+--------------+-------------------+--------------------+--------------------+----------+
-| vcopair  | fhigh_ratio_trimmed | 1.192          | 1.166        | 1.171             | 1.219              | at least 1.05      | yes      |
+| vcopair  | fhigh_ratio_trimmed | 1.196          | 1.167        | 1.171             | 1.220              | at least 1.05      | yes      |
 +----------+---------------------+----------------+--------------+-------------------+--------------------+--------------------+----------+
 | vcopair  | trim_inside         | 7              | 7            | 7                 | 7                  | at least 2         | yes      |
 +----------+---------------------+----------------+--------------+-------------------+--------------------+--------------------+----------+
-| vcopair  | untrimmed_error_pct | -0.26          | 0.10         | 0.00              | 0.12               | reported           | reported |
+| vcopair  | untrimmed_error_pct | -0.13          | 0.11         | 0.02              | 0.15               | reported           | reported |
 +----------+---------------------+----------------+--------------+-------------------+--------------------+--------------------+----------+
 
-The ccorange, senselag and vcopair figures come from ``signoff sim benches/crossings.toml BENCH
---corner CROSSING``, the command that ``make crossings`` runs, at commit 8491dcc (divider
-capacitor of 119 fF). The dff, unitres and vipair figures come from ``make crossings`` at commit
-0d4a487, and the netlists of those cells are the same at both commits. The pd_leak_ua row holds at the fast
-corner only in CI, and is given here at every crossing. The vcopair rows are taken at the nominal
-sample with its own trim search, so ring_mismatch, which is a sigma over samples, is not judged,
-and untrimmed_error_pct is the systematic part alone.
+Every figure except the row marked 119 fF comes from ``make crossings`` on the schematics of
+commit 0d4a487. The ccorange, senselag, dff and unitres runs were made by the target as it stood
+at commit 510c601, whose circuits are the same. The pd_leak_ua row holds at the fast corner only in CI, and is given here
+at every crossing. The vcopair rows are taken at the nominal sample with its own trim search, so
+ring_mismatch, which is a sigma over samples, is not judged, and untrimmed_error_pct is the
+systematic part alone.
 
-The first ``make crossings`` run, at commit 0d4a487 with the 87 fF divider capacitor, printed the
-same figures for the cells that the divider does not touch, and a senselag lag_ns of 17.7, 19.0,
-25.3 and 13.9 ns at the four crossings. The 25.3 ns at slow_low_passives missed the 20 ns of the
-sense_lag row. The cause was the divider's compensation, which came out 7 % short at the low MIM
-corner, together with a floor recovery of ``ddr_vi_pair`` that is slower with low resistors. The
-note "Divider compensation short at the low MIM corner" gives the runs and the fix, which is now
-in ``ddr_divider_pair``.
+Failure at slow_low_passives
+----------------------------
+
+senselag misses the 20 ns of the sense_lag row at slow_low_passives (25.3 ns), on the step from
+1.25 back to 1.40 V. The divider's compensation is about 7 % short at the low MIM corner, and the
+floor recovery of ``ddr_vi_pair`` is slower with low resistors, and the two together take the
+step over the limit. The note "Divider compensation short at the low MIM corner" gives the runs.
+
+A divider capacitor of 119 fF in place of 87 fF (commit 8491dcc) met the row at every crossing,
+as the row marked 119 fF shows. Those figures come from ``signoff sim benches/crossings.toml
+senselag --corner CROSSING``, the command that ``make crossings`` runs. With that capacitor the
+ccorange and vcopair figures at the crossings moved by less than 0.01 in every ratio and 2 % in
+KVCO. The change is not kept, because it raised the 5 mA ripple at ff from 7.0 to 17.6 mV, so
+this crossing stays unmended.
 
 Not run
 -------

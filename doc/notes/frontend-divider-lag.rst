@@ -21,6 +21,3 @@ the ladder's foot, it stepped the tap to about 1.0 V at release, but the larger 
 stretched the settling to a 50 ns time constant, and ``ccorange``, which starts to count 140 ns
 after release, read f0 2 % high. With the upper capacitor alone, f_REF at tt is within 0.2 % of
 its final value 120 ns after release.
-
-The upper capacitor was later raised to 119 fF, because 87 fF left a step short at the low MIM
-corner (see "Divider compensation short at the low MIM corner").
