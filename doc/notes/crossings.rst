@@ -101,16 +101,18 @@ Failure at slow_low_passives
 ----------------------------
 
 senselag misses the 20 ns of the sense_lag row at slow_low_passives (25.3 ns), on the step from
-1.25 back to 1.40 V. The divider's compensation is about 7 % short at the low MIM corner, and the
-floor recovery of ``ddr_vi_pair`` is slower with low resistors, and the two together take the
-step over the limit. The note "Divider compensation short at the low MIM corner" gives the runs.
+1.25 back to 1.40 V. Two causes add up there. The divider's compensation is about 7 % short at
+the low MIM corner, which costs about 4 ns, and the floor recovery of ``ddr_vi_pair`` is slower
+with low resistors than at ss. The note "Divider compensation short at the low MIM corner" gives the runs.
 
 A divider capacitor of 119 fF in place of 87 fF (commit 8491dcc) met the row at every crossing,
 as the row marked 119 fF shows. Those figures come from ``signoff sim benches/crossings.toml
 senselag --corner CROSSING``, the command that ``make crossings`` runs. With that capacitor the
 ccorange and vcopair figures at the crossings moved by less than 0.01 in every ratio and 2 % in
-KVCO. The change is not kept, because it raised the 5 mA ripple at ff from 7.0 to 17.6 mV, so
-this crossing stays unmended.
+KVCO. The change is not kept, because at ff it raised the 5 mA ripple from 7.0 to 17.6 mV and
+took the release settling over its 4 us row (4.06 us against 3.96 us), so this crossing stays
+unmended. A capacitor of 109 fF gave 19.5 ns at this crossing and kept the ripple at ff at
+7.0 mV, but its other CI figures have not been run.
 
 Not run
 -------
