@@ -89,7 +89,7 @@ did not fit in the time.
 +---------------------------+--------+---------+---------+--------------------------+--------------+
 | release settle_us         | ff     | 3.96    | 4.06    | at most 4 us             | no           |
 +---------------------------+--------+---------+---------+--------------------------+--------------+
-| wake wake_us              | tt     | not run | not run | at most 5 us             | not run      |
+| wake wake_us              | tt     | not run | 0.24    | at most 5 us             | yes          |
 +---------------------------+--------+---------+---------+--------------------------+--------------+
 | wake wake_us              | ss     | not run | 0.29    | at most 5 us             | yes          |
 +---------------------------+--------+---------+---------+--------------------------+--------------+
