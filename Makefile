@@ -7,7 +7,7 @@ CELLS := ddr_divider_pair ddr_vi_pair ddr_vco_pair ddr_dff ddr_array ddr_cout
 SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
-.PHONY: all netlists layout layout-png sim crossings measure-test figures-test netlist-test senselag-test check clean
+.PHONY: all netlists layout layout-png sim crossings measure-test block-measure-test figures-test netlist-test senselag-test check clean
 
 all: netlists layout cosim ctrl-cells
 
@@ -68,6 +68,10 @@ crossings: all
 measure-test:
 	tclsh tests/measure/run.tcl
 
+# Test the block bench measurements on ideal sources
+block-measure-test:
+	tclsh tests/measure/blocks.tcl
+
 # Test the figure reader of the command benches
 figures-test:
 	tclsh tests/model/figures_test.tcl
@@ -83,7 +87,7 @@ senselag-test:
 # Run own tests, then sign off every configuration
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-check: all ctrl-selftest measure-test figures-test netlist-test senselag-test
+check: all ctrl-selftest measure-test block-measure-test figures-test netlist-test senselag-test
 	@for config in $(CONFIGS); do \
 	    echo "check: signoff run $$config"; \
 	    signoff run $$config || exit 1; \
