@@ -64,13 +64,9 @@ foreach point 0 1 2 3 4
   end
   reset
   tran 50p 360n 0 50p
-  meas tran ref_start when v(ck_ref)=v(half) rise=1 td=160n
-  meas tran ref_stop when v(ck_ref)=v(half) rise=11 td=160n
-  meas tran out_start when v(tap0)=v(half) rise=1 td=160n
-  meas tran out_stop when v(tap0)=v(half) rise=11 td=160n
+  let count_from = 160n
+  source benches/measure/ring_frequency.ctl
   meas tran supply_current avg i(vsense) from=160n to=360n
-  let f_ref = 10/(ref_stop - ref_start)
-  let f_out = 10/(out_stop - out_start)
   set f_ref_{$point} = "$&f_ref"
   set f_out_{$point} = "$&f_out"
   set current_{$point} = "$&supply_current"
@@ -78,27 +74,7 @@ foreach point 0 1 2 3 4
 
   * Time ten high phases of each clock and the tap spacing at 1.40 V
   if $point = 2
-    meas tran tap2_start when v(tap2)=v(half) rise=1 td=$&out_start
-    let tap0_high = 0
-    let tap2_high = 0
-    let ref_high = 0
-    let tap_delay = 0
-    foreach cycle 1 2 3 4 5 6 7 8 9 10
-      meas tran tap0_rise_$cycle when v(tap0)=v(half) rise=$cycle td=160n
-      meas tran tap0_fall_$cycle when v(tap0)=v(half) fall=$cycle td=$&out_start
-      meas tran tap2_rise_$cycle when v(tap2)=v(half) rise=$cycle td=$&out_start
-      meas tran tap2_fall_$cycle when v(tap2)=v(half) fall=$cycle td=$&tap2_start
-      meas tran ref_rise_$cycle when v(ck_ref)=v(half) rise=$cycle td=160n
-      meas tran ref_fall_$cycle when v(ck_ref)=v(half) fall=$cycle td=$&ref_start
-      let tap0_high = tap0_high + tap0_fall_$cycle - tap0_rise_$cycle
-      let tap2_high = tap2_high + tap2_fall_$cycle - tap2_rise_$cycle
-      let ref_high = ref_high + ref_fall_$cycle - ref_rise_$cycle
-      let tap_delay = tap_delay + tap2_rise_$cycle - tap0_rise_$cycle
-    end
-    let tap0_duty = 100 * tap0_high / (out_stop - out_start)
-    let tap2_duty = 100 * tap2_high / (out_stop - out_start)
-    let ref_duty = 100 * ref_high / (ref_stop - ref_start)
-    let spacing = tap_delay / (out_stop - out_start)
+    source benches/measure/tap_duty.ctl
     set tap0_duty = "$&tap0_duty"
     set tap2_duty = "$&tap2_duty"
     set ref_duty = "$&ref_duty"
@@ -107,11 +83,7 @@ foreach point 0 1 2 3 4
 end
 
 * Report figures
-let f0_mhz = $f_ref_2 / 1e6
-let kvco_mhz_per_v = ($f_out_3 - $f_out_1) / 0.04 / 1e6
-let fmin_ratio = $f_out_0 / $f_ref_0
-let fmax_ratio = $f_out_4 / $f_ref_4
-let iq_ua = $current_2 * 1e6
+source benches/measure/ring_range.ctl
 echo "f0_mhz = $&f0_mhz"
 echo "kvco_mhz_per_v = $&kvco_mhz_per_v"
 echo "fmin_ratio = $&fmin_ratio"

@@ -58,7 +58,6 @@ cq_beat_second q_beat_second 0 5f
 .control
 set noaskquit
 save ck q i(vbeat)
-define larger(x, y) (x gt y)*x + (x le y)*y
 
 * measure supply current over one beat
 let stop = first + 17*period
@@ -72,95 +71,12 @@ set iq = "$&iq"
 * measure clock to q with data a nanosecond ahead
 let stop = first + 2.9*period
 tran 2p $&stop 0 2p
-let half = supply/2
-meas tran edge_rise when v(ck)=$&half rise=2
-meas tran edge_fall when v(ck)=$&half rise=3
-meas tran q_rise when v(q)=$&half rise=1 from=$&edge_rise
-meas tran q_fall when v(q)=$&half fall=1 from=$&edge_fall
-let clock_to_q = 1e9 * larger(q_rise - edge_rise, q_fall - edge_fall)
+source benches/measure/clock_to_q.ctl
 set clock_to_q = "$&clock_to_q"
 echo clock to q: rising q $&q_rise, falling q $&q_fall
 
-* Bisect each data edge against its clock edge. Data that comes early is sampled,
-* late data leaves the old value. Both ends of the bracket run first and must disagree.
-* Scalars live in shell variables, since each run opens a new plot.
-set worst = 0
-foreach window 1 2
-  set early = -400e-12
-  set late = 400e-12
-  set step = -2
-  repeat 17
-    if $step = -2
-      let offset = $early
-    else
-      if $step = -1
-        let offset = $late
-      else
-        let offset = ($early + $late)/2
-      end
-    end
-    set offset = "$&offset"
-    if $window = 1
-      alterparam offset_rise = $offset
-      alterparam offset_fall = -1e-9
-    else
-      alterparam offset_rise = -1e-9
-      alterparam offset_fall = $offset
-    end
-    reset
-    let stop = first + ($window + 1.9)*period
-    tran 5p $&stop 0 5p
-    let half = supply/2
-    let rise_count = $window + 1
-    meas tran edge when v(ck)=$&half rise=$&rise_count
-    let settled = edge + 0.9*period
-    meas tran q_final find v(q) at=$&settled
-
-    * last time q was outside ten percent of its final rail
-    let inside_window = (time gt edge) * (time lt settled)
-    if q_final gt half
-      let outside = v(q) lt 0.9*supply
-    else
-      let outside = v(q) gt 0.1*supply
-    end
-    let last_out = vecmax(outside * inside_window * time)
-    let resolve = larger(0, last_out - edge)
-    let worst = larger($worst, resolve)
-    set worst = "$&worst"
-
-    * sampled when q took the new value
-    if $window = 1
-      let sampled = q_final gt half
-    else
-      let sampled = q_final lt half
-    end
-    let offset_ps = 1e12*$offset
-    let resolve_ps = 1e12*resolve
-    echo window $window step $step: offset $&offset_ps ps, sampled $&sampled, resolved after $&resolve_ps ps
-
-    if $step = -2
-      if sampled = 0
-        echo Error: early data at window $window was not sampled
-      end
-    else
-      if $step = -1
-        if sampled = 1
-          echo Error: late data at window $window was sampled
-        end
-      else
-        if sampled
-          set early = $offset
-        else
-          set late = $offset
-        end
-      end
-    end
-    let step = $step + 1
-    set step = "$&step"
-  end
-end
-
-let resolve_ns = 1e9*$worst
+* bisect each data edge against its clock edge
+source benches/measure/sampler_resolve.ctl
 echo resolve_ns = $&resolve_ns
 echo clk_to_q_ns = $clock_to_q
 echo iq_ua = $iq

@@ -53,11 +53,7 @@ foreach point 0 1 2 3 4
 end
 
 * Report the match at rest, the gain at VOUT and the clamp ends
-let rest_ua = 1e6 * $ref_0
-let offset_pct = 100 * abs($out_0 / $ref_0 - 1)
-let gain_per_v = ($out_2 - $out_1) / (0.02 * 7/4) / $ref_0
-let floor_ratio = $out_3 / $ref_3
-let ceiling_ratio = $out_4 / $ref_4
+source benches/measure/converter_pair.ctl
 echo "rest_ua = $&rest_ua"
 echo "offset_pct = $&offset_pct"
 echo "gain_per_v = $&gain_per_v"

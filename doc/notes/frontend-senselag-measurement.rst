@@ -2,12 +2,13 @@ Sense lag measurement
 =====================
 
 ``benches/senselag.sp`` steps VOUT through 10 ohm from 1.40 to 1.55, 1.25, 1.40, 1.37 and back to
-1.40 V, 180 ns apart with 100 ps edges. It times every rising edge of ``tap0`` and ``ck_ref``,
+1.40 V, 180 ns apart with 100 ps edges, and sources the measurement from
+``benches/measure/sense_lag.ctl``. It times every rising edge of ``tap0`` and ``ck_ref``,
 takes f_OUT/f_REF once per OUT cycle at the middle of that cycle, and reports for each step the time
 from the VOUT edge until the ratio has covered 90 % of its change. The change runs from the mean
 over the 50 ns before the edge to the mean over the 50 ns before the next one. The bench prints
-``lag_ns`` (the worst step) and ``lag_small_ns`` (the worse of the two 30 mV steps), and prints
-neither when a step never reaches 90 %.
+``lag_ns`` (the worst step) and ``lag_small_ns`` (the worse of the two 30 mV steps). When a ring stops, a vector is missing or a
+step never reaches 90 %, it prints neither and ngspice exits with code 1.
 
 Because every sample averages one OUT cycle, a lag below one cycle can't be resolved. You can check
 the measurement with ``tclsh tests/senselag/known_answer.tcl``, which runs the deck's own
@@ -20,7 +21,8 @@ known tau per step, so the answer is 2.303 tau. It needs only ngspice.
 | tau 4 ns, every step | 9.2 ns | 10.8 ns |
 | tau 10 ns on one step, 4 ns elsewhere, three positions | 23.0 ns on that figure | 22.7 to 23.7 ns |
 | tau 0.1 ns (a step) | about half an OUT cycle | 6.5 ns, small 4.8 ns |
-| OUT ring stopped | no figure | no figure |
+| OUT ring stopped | no figure, exit 1 | no figure, exit 1 |
+| no tap 0 node | no figure, exit 1 | no figure, exit 1 |
 
 The test passes within 2 ns, or within 3 ns of 4 ns for the step. The reading is 1 to 2 ns long,
 because a cycle average sags below a fast exponential.

@@ -23,3 +23,9 @@ After the search the deck runs the found codes with VOUT at 0 V, at VIN and at 1
 version kept the 200 ns transient of the search for these runs, and at the floor the OUT ring
 gave fewer than the 11 rising edges that the measure needs after 110 ns, so four samples had no
 figure. These three runs now last 260 ns.
+
+The search now lives in ``benches/measure/trim_search.ctl``, which the deck sources. Its test decks
+in ``tests/measure/blocks/`` run it on an ideal ring pair whose frequencies follow the trim codes
+and VOUT by a known law: the nearest code first and last, both ends of both ranges, and a ring
+that stops, a trim that moves nothing, or a ring deaf to VOUT, each of which must stop ngspice with
+an error.

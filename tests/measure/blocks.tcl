@@ -6,9 +6,8 @@ if {[auto_execok ngspice] eq ""} {
     exit 1
 }
 
-# Run the decks as signoff runs the benches, in hsa mode with ten digits in every $& value,
-# since the figures pass between runs as text. The decks find benches/measure through the
-# source path.
+# Run the decks with the settings that signoff gives the benches, since hsa mode reads some
+# lines differently. The decks find benches/measure through the source path.
 set work [file join $root build tests measure blocks]
 file mkdir $work
 set channel [open [file join $work .spiceinit] w]

@@ -25,7 +25,7 @@ if {$first < 0 || $last < $first} {
 # the divided VOUT through a first-order lag with one tau per step, so
 # every step has the answer 2.303 tau. The phases are integrated on 1 F,
 # so the tolerance must be tight.
-proc stand_in {taus out_rate} {
+proc stand_in {taus out_rate tap} {
     lassign $taus tau0 tau1 tau2 tau3 tau4
     set tau "time<380n ? $tau0 : time<560n ? $tau1 : time<740n ? $tau2 : time<920n ? $tau3 : $tau4"
     return [join [list \
@@ -39,24 +39,28 @@ proc stand_in {taus out_rate} {
         "cphase_out phase_out 0 1" \
         "bphase_ref 0 phase_ref i=160e6" \
         "cphase_ref phase_ref 0 1" \
-        "btap0 tap0 0 v=vdd/2*(1+sin(2*pi*v(phase_out)))" \
+        "btap0 $tap 0 v=vdd/2*(1+sin(2*pi*v(phase_out)))" \
         "bclock ck_ref 0 v=vdd/2*(1+sin(2*pi*v(phase_ref)))" \
         ] \n]
 }
 
 # Run one case and return its printed figures
-proc run_case {name taus {out_rate 1}} {
+proc run_case {name taus {out_rate 1} {tap tap0}} {
     global lines first last work
     set text [join [concat \
         [lrange $lines 0 [expr {$first - 1}]] \
-        [list [stand_in $taus $out_rate]] \
+        [list [stand_in $taus $out_rate $tap]] \
         [lrange $lines [expr {$last + 1}] end]] \n]
     set path [file join $work $name.sp]
     set channel [open $path w]
     puts $channel $text
     close $channel
-    catch {exec ngspice -b $path 2>@1} output
-    set figures [dict create]
+    set status 0
+    if {[catch {exec ngspice -b $path 2>@1} output options]} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
+    }
+    set figures [dict create exit $status error [lindex [regexp -inline -line {^Error: sense lag: .*$} $output] 0]]
     foreach line [split $output \n] {
         if {[regexp {^(lag_ns|lag_small_ns) = (\S+)$} $line -> figure value]} {
             dict set figures $figure $value
@@ -77,8 +81,11 @@ proc check {name figures expected} {
             lappend problems "$figure [dict get $figures $figure], expected $value"
         }
     }
+    if {[dict get $figures exit] != 0} {
+        lappend problems "exit [dict get $figures exit]"
+    }
     if {[llength $problems] == 0} {
-        puts "senselag tests: $name passed ($figures)"
+        puts "senselag tests: $name passed ([dict remove $figures exit error])"
     } else {
         incr failed
         puts "senselag tests: $name FAILED: [join $problems {; }]"
@@ -95,14 +102,22 @@ check small_first_slow [run_case small_first_slow {4n 4n 4n 10n 4n}] [list lag_n
 check small_last_slow [run_case small_last_slow {4n 4n 4n 4n 10n}] [list lag_ns $long 2 lag_small_ns $long 2]
 check step [run_case step {0.1n 0.1n 0.1n 0.1n 0.1n}] [list lag_ns 4 3 lag_small_ns 4 3]
 
-# Check that a stopped OUT ring gives no figure
-set figures [run_case stopped {10n 10n 10n 10n 10n} 0]
-if {[dict size $figures] == 0} {
-    puts "senselag tests: stopped passed (no figure printed)"
-} else {
-    incr failed
-    puts "senselag tests: stopped FAILED: printed $figures"
+# Check that a stopped OUT ring, or one with no tap 0, stops ngspice before any figure
+proc check_fails {name figures expected} {
+    global failed
+    set status [dict get $figures exit]
+    set error [dict get $figures error]
+    dict unset figures exit
+    dict unset figures error
+    if {$status != 0 && [dict size $figures] == 0 && [string match "$expected*" $error]} {
+        puts "senselag tests: $name passed (exit $status, no figure printed, $error)"
+    } else {
+        incr failed
+        puts "senselag tests: $name FAILED: exit $status, printed $figures, said \"$error\""
+    }
 }
+check_fails stopped [run_case stopped {10n 10n 10n 10n 10n} 0] "Error: sense lag: a ring stopped"
+check_fails no_tap [run_case no_tap {10n 10n 10n 10n 10n} 1 tap1] "Error: sense lag: no v(tap0)"
 
 puts "senselag tests: [expr {$failed ? "$failed failed" : "all passed"}]"
 exit [expr {$failed > 0}]

@@ -1,0 +1,57 @@
+trim search with unequal trim steps, where the neighbour of the estimate is best
+
+.param offset_hz=13.44e6 kvco_hz_per_v=300e6 lsb_ref_hz=1.8e6 lsb_out_hz=3.0e6
+.include trim_stand_in.spice
+
+.control
+save v(ck_ref) v(tap0) v(half)
+source benches/measure/trim_search.ctl
+
+* Compare with the known answers, the estimate of 6 codes leaves 0.96 MHz, its neighbour 0.84 MHz
+if (trim_ref_code eq 6) * (trim_out_code eq 11)
+  echo "check codes = pass"
+else
+  echo "check codes = fail $&trim_ref_code $&trim_out_code"
+end
+if trim_inside eq 4
+  echo "check distance = pass"
+else
+  echo "check distance = fail $&trim_inside"
+end
+if abs(kvco_mhz_per_v - 300) lt 1
+  echo "check kvco = pass"
+else
+  echo "check kvco = fail $&kvco_mhz_per_v"
+end
+if abs(offset_untrimmed_mv - 44.8) lt 0.2
+  echo "check untrimmed offset = pass"
+else
+  echo "check untrimmed offset = fail $&offset_untrimmed_mv"
+end
+if abs(offset_trimmed_mv - 2.8) lt 0.1
+  echo "check trimmed offset = pass"
+else
+  echo "check trimmed offset = fail $&offset_trimmed_mv"
+end
+if abs(untrimmed_error_pct - 7.4667) lt 0.05
+  echo "check untrimmed error = pass"
+else
+  echo "check untrimmed error = fail $&untrimmed_error_pct"
+end
+if abs(fmin_ratio_trimmed - 0.7) lt 0.002
+  echo "check floor ratio = pass"
+else
+  echo "check floor ratio = fail $&fmin_ratio_trimmed"
+end
+if abs(fmax_ratio_trimmed - 1.4) lt 0.002
+  echo "check ceiling ratio = pass"
+else
+  echo "check ceiling ratio = fail $&fmax_ratio_trimmed"
+end
+if abs(fhigh_ratio_trimmed - 1.3314) lt 0.002
+  echo "check high ratio = pass"
+else
+  echo "check high ratio = fail $&fhigh_ratio_trimmed"
+end
+.endc
+.end

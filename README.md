@@ -77,11 +77,20 @@ Run the whole check from the repository's root:
     make check
 
 It netlists the schematics, builds the controller for d_cosim and as kit cells, runs the project's
-own tests (the controller's summary parser, the measurement scripts, the figure reader, the gate
-netlist converter and the sense lag measurement), and then runs `signoff run` on each configuration
-in `signoff/`. The items that are not met yet are listed in
+own tests (the controller's summary parser, the measurement scripts, the block bench measurements,
+the figure reader, the gate netlist converter and the sense lag measurement), and then runs
+`signoff run` on each configuration in `signoff/`. The items that are not met yet are listed in
 `signoff/pending` and printed by CI; while any stands there, signoff ends with SIGNOFF OPEN, not
 SIGNOFF PASS.
+
+The benches work out their figures in scripts under `benches/measure/`, which they source. Each
+script has test decks in `tests/measure/` that feed it ideal sources with a known answer. A deck
+whose name contains `_garbled` feeds a stopped clock, a missing vector or a missing point, and
+passes only if ngspice exits non-zero with the error named on its `* expect` line and prints no
+figure. You can run the block scripts' decks alone, or a few by name:
+
+    make block-measure-test
+    tclsh tests/measure/blocks.tcl trim_search_known trim_distance_known
 
 While working, you can run one bench at one corner:
 
