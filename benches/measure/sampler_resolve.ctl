@@ -53,7 +53,8 @@ foreach window 1 2
       let outside = v(q) gt 0.1*supply
     end
     let last_out = vecmax(outside * inside_window * time)
-    let resolve = (last_out gt edge)*(last_out - edge)
+    let delay = last_out - edge
+    let resolve = (delay lt 0)*0 + (delay ge 0)*delay
     let worst = ($worst gt resolve)*$worst + ($worst le resolve)*resolve
     set worst = "$&worst"
 
