@@ -5,6 +5,8 @@
 * leaves them, after a transient that saved v(ck_ref), v(tap0), v(tap2) and v(half). Each clock's
 * high time is summed over ten cycles from its first rise, and the spacing is the mean delay from
 * a tap 0 rise to the next tap 2 rise, as a share of the OUT period.
+
+* Sum ten high phases of each clock and ten tap delays
 meas tran tap2_start when v(tap2)=v(half) rise=1 td=$&out_start
 let tap0_high = 0
 let tap2_high = 0
@@ -22,6 +24,8 @@ foreach cycle 1 2 3 4 5 6 7 8 9 10
   let ref_high = ref_high + ref_fall_$cycle - ref_rise_$cycle
   let tap_delay = tap_delay + tap2_rise_$cycle - tap0_rise_$cycle
 end
+
+* Work out the figures
 let tap0_duty = 100 * tap0_high / (out_stop - out_start)
 let tap2_duty = 100 * tap2_high / (out_stop - out_start)
 let ref_duty = 100 * ref_high / (ref_stop - ref_start)
