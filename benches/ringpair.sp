@@ -54,7 +54,7 @@ xtap2_latch_n tap2_bar tap2_master 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.26
 * from 150 ns, so the bias nets have settled after the release.
 .control
 save v(ck_ref) v(tap0) v(tap2) v(half)
-tran 50p 420n 0 50p
+tran 50p 560n 0 50p
 
 * Time 20 cycles of each ring
 meas tran ref_start when v(ck_ref)=v(half) rise=1 td=150n
