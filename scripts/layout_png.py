@@ -7,7 +7,7 @@ import pya
 # Paths come from klayout -rd gds=... -rd png=...
 gds = globals()["gds"]
 png = globals()["png"]
-width = int(os.environ.get("PNG_WIDTH", "1200"))
+longest = int(os.environ.get("PNG_SIZE", "1200"))
 layers = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
 # Load the layout with the kit's colours
@@ -21,8 +21,10 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 view.zoom_fit()
 
-# Keep the aspect of the cell
+# Keep the aspect of the cell, its longer side at PNG_SIZE pixels
 box = view.active_cellview().cell.bbox()
-height = max(200, int(width * box.height() / max(box.width(), 1)))
+scale = longest / max(box.width(), box.height(), 1)
+width = max(200, int(box.width() * scale))
+height = max(200, int(box.height() * scale))
 view.save_image(png, width, height)
 print(f"layout_png: wrote {png} ({width} x {height})")
