@@ -18,7 +18,6 @@ set size(switch0) {nfet 0.42 0.15}
 set size(switch1) {nfet 0.84 0.15}
 set size(switch2) {nfet 1.68 0.15}
 set size(switch3) {nfet 3.36 0.15}
-set size(node)    {cap 2.35 2.35}
 set size(trim)    {cap 2.55 2.55}
 
 # Starve devices in segments: 16/0.35 and 4.05/0.75 as two halves each,
@@ -45,15 +44,18 @@ set spine_pitch 0.8
 set cap_clear 1.5
 
 # Trim array inside a ring of dummies, top row first: R or O for the ring,
-# then the bit. Each bit of each ring has its centroid on the middle, but
-# for the single LSB units beside it.
+# then the bit, and D for the split. The REF bank sits on the left and the
+# OUT bank on the right, split by a grounded strip, since interleaved banks
+# coupled the two trimmed nodes by 14 fF and pulled the rings together.
+# Each bit of each bank has its centroid on the middle of its bank.
 set trim_pattern {
-    {O3 R3 O3 R3 O3 R3}
-    {O3 R2 O2 R2 O2 R3}
-    {R1 O1 R0 O0 O1 R1}
-    {R3 O2 R2 O2 R2 O3}
-    {R3 O3 R3 O3 R3 O3}
+    {R3 R2 R3 D O3 O2 O3}
+    {R3 R1 R3 D O3 O1 O3}
+    {R2 R0 R2 D O2 O0 O2}
+    {R3 R1 R3 D O3 O1 O3}
+    {R3 R2 R3 D O3 O2 O3}
 }
+set split_column 3
 set trim_pitch {5.6 4.5}
 set trim_clear 2.5
 
@@ -391,13 +393,12 @@ foreach k $stage_order {
     lappend half [list up $in $out top_ref$k]
     set starve [centroid $segments [list top bias_p_ref vin top_ref$k] \
         [list top bias_p_out top_out$k vin] {top vin vin vin}]
-    set gates [list [pair $in] [pair $mid] bias_p_ref bias_p_out]
+    set gates [list [pair $in] [pair $mid] bias_p_ref vin bias_p_out]
     if {$k in $hold_high} {
         lappend gates pdb
     }
-    lappend gates vin
     set bottom [row p$k [expr {$bottom - $row_gap}] 0 [concat $half $starve [mirror $half]] \
-        $gates [list [pair $out] top_ref$k top_out$k [pair $mid] [pair $buffer] vin]]
+        $gates [list [pair $out] top_ref$k vin top_out$k [pair $mid] [pair $buffer]]]
 
     # NMOS row: buffers, hold, down device, bottom segments
     set half [list [list buf2_n $mid vss $buffer] [list buf1_n $in vss $mid]]
@@ -407,40 +408,14 @@ foreach k $stage_order {
     lappend half [list down $in $out bottom_ref$k]
     set starve [centroid $segments [list bottom i_ref vss bottom_ref$k] \
         [list bottom i_out bottom_out$k vss] {bottom vss vss vss}]
-    set gates [list [pair $in] [pair $mid] i_ref i_out]
+    set gates [list [pair $in] [pair $mid] i_ref vss i_out]
     if {$k ni $hold_high} {
         lappend gates pd
     }
-    lappend gates vss
     set bottom [row n$k [expr {$bottom - $row_gap}] 1 [concat $half $starve [mirror $half]] \
-        $gates [list [pair $out] bottom_ref$k bottom_out$k [pair $mid] [pair $buffer] vss]]
+        $gates [list [pair $out] bottom_ref$k vss bottom_out$k [pair $mid] [pair $buffer]]]
 }
 
-
-# Node capacitors beside their stages, top plate on the stage output and
-# bottom plate on the vss track of the NMOS row
-lassign [device node 0] node_cell - node_box
-set node_half [lindex $node_box 2]
-foreach k $stage_order {
-    if {$k == $trimmed_stage} {
-        continue
-    }
-    set edge [expr {max([lindex $row_edge(p$k) 0], [lindex $row_edge(n$k) 0]) / 2.0}]
-    set x [expr {$edge + $cap_clear + $node_half}]
-    set y $track_at(n$k,sd,vss)
-    foreach side {-1 1} net [pair ref_[expr {($k + 1) % 5}]] {
-        set cx [expr {$side * $x}]
-        place $node_cell $cx $y [expr {$side < 0 ? "h" : "0"}]
-        set plate [expr {$cx - $side * 0.73}]
-        set strip [expr {$cx + $side * ($node_half - 1.1)}]
-        rect m4 [expr {min($plate, $spine($net)) - 0.2}] [expr {$y - 0.2}] \
-            [expr {max($plate, $spine($net)) + 0.2}] [expr {$y + 0.2}]
-        via34 $spine($net) $y
-        lappend spine_y($net) $y
-        via23 $strip $y
-        lappend tracks(vss,$y) $strip
-    }
-}
 
 # Keep a channel for the trim top plates below the bands
 set route_y [expr {$bottom - 0.8}]
@@ -475,7 +450,11 @@ proc unit_y {row} {
     return [expr {$base_y + $row * $pitch_y}]
 }
 set left_capm [expr {[unit_x -1] + [lindex $trim_capm 0]}]
-set collector [expr {[unit_x -1] - 1.81 - 0.5}]
+# Keep the collectors one spacing clear of the dummy cells. Drawn 0.1 um
+# closer, the OUT collector touched the right-hand dummies and put the whole
+# dummy ring on the OUT trimmed node, which LVS does not see, since it drops
+# shorted dummies.
+set collector [expr {[lindex $trim_box 0] + [unit_x -1] - 0.5}]
 foreach bit {0 1 2 3} {
     set spine(plate_ref$bit) [expr {$left_capm - 1.34 - 0.2 - 0.1 - $bit * $spine_pitch}]
     set spine(plate_out$bit) [expr {-$spine(plate_ref$bit)}]
@@ -488,6 +467,9 @@ for {set row -1} {$row <= $rows_count} {incr row} {
     for {set column -1} {$column <= $columns_count} {incr column} {
         set x [unit_x $column]
         set y [unit_y $row]
+        if {$column == $split_column && $row >= 0 && $row < $rows_count} {
+            continue
+        }
         place $trim_cell $x $y
         if {$row < 0 || $row == $rows_count || $column < 0 || $column == $columns_count} {
             rect m4 [expr {$x + 0.2}] [expr {$y - 0.3}] [expr {$x + 1.8}] [expr {$y + 0.3}]
@@ -512,6 +494,9 @@ for {set row -1} {$row <= $rows_count} {incr row} {
 for {set row 0} {$row < $rows_count} {incr row} {
     set nets [lsort -unique $row_nets($row)]
     for {set column 0} {$column < $columns_count} {incr column} {
+        if {$column == $split_column} {
+            continue
+        }
         set index [lsearch $nets $unit_net($row,$column)]
         set y [expr {[unit_y $row] + ($index - ([llength $nets] - 1) / 2.0) * 0.6}]
         set x [expr {[unit_x $column] + 1.1}]
@@ -535,6 +520,18 @@ for {set row -1} {$row < $rows_count} {incr row} {
             [expr {$x + 0.6}] [expr {[unit_y [expr {$row + 1}]] - $trim_y1}]
     }
 }
+
+# Shield the split between the banks with a grounded strip in metal3 and
+# metal4, joined to the dummy rows above and below; dummy units there
+# coupled the banks through their floating top plates
+set x [unit_x $split_column]
+set y0 [expr {[unit_y -1] + $trim_y1}]
+set y1 [expr {[unit_y $rows_count] - $trim_y1}]
+rect m3 [expr {$x - 0.6}] $y0 [expr {$x + 0.6}] $y1
+rect m4 [expr {$x - 0.6}] $y0 [expr {$x + 0.6}] $y1
+for {set row 0} {$row < $rows_count} {incr row} {
+    via34 $x [unit_y $row]
+}
 set jog_y [expr {$bottom - 0.5}]
 set tie_x [expr {[unit_x [expr {$columns_count / 2}]] + 1.1}]
 set tie_y [unit_y $rows_count]
@@ -542,6 +539,7 @@ lappend spine_y(vss) $jog_y
 rect m2 [expr {$spine(vss) - 0.15}] $tie_y [expr {$spine(vss) + 0.15}] $jog_y
 rect m2 [expr {$spine(vss) - 0.15}] [expr {$tie_y - 0.15}] $tie_x [expr {$tie_y + 0.15}]
 via23 $tie_x $tie_y
+via23 $spine(vss) $jog_y
 
 # Draw the top plate buses and their collectors, fed from the stage 3
 # output through the channel below the bands
