@@ -28,6 +28,10 @@ set count(segments) 2
 set count(trimmed_segments) 10
 set trimmed_stage 3
 
+# Stages whose buffer drives a clock or tap; the other nodes carry only the
+# first inverter of a buffer, which loads every node alike
+set tapped {0 2}
+
 # Stages whose hold device is a PMOS on pdb; the others hold low on pd
 set hold_high {0 2}
 
@@ -67,7 +71,7 @@ set ports {vin vss pd i_ref i_out trim_ref3 trim_ref2 trim_ref1 trim_ref0
 set columns {
     {ref_0 ref_2 trim_ref0} {ref_1 ref_3 trim_ref1} {ref_4 trim_ref2}
     {buffer_mid_ref0 buffer_mid_ref1 buffer_mid_ref2 buffer_mid_ref3 buffer_mid_ref4 trim_ref3}
-    {ck_ref buffer_ref1 buffer_ref2 buffer_ref3 buffer_ref4} bias_p_ref i_ref
+    {ck_ref buffer_ref2} bias_p_ref i_ref
 }
 set first_column 2.0
 array set spine {vin -0.4 vss 0.4 pd -1.2 pdb 1.2}
@@ -384,9 +388,14 @@ foreach k $stage_order {
     set mid buffer_mid_ref$k
     set buffer [expr {$k == 0 ? "ck_ref" : "buffer_ref$k"}]
     set segments [expr {$k == $trimmed_stage ? $count(trimmed_segments) : $count(segments)}]
+    set buffer_track [expr {$k in $tapped ? [list [pair $buffer]] : {}}]
 
     # PMOS row: buffers, hold, up device, top segments
-    set half [list [list buf2_p $mid vin $buffer] [list buf1_p $in vin $mid]]
+    set half {}
+    if {$k in $tapped} {
+        lappend half [list buf2_p $mid vin $buffer]
+    }
+    lappend half [list buf1_p $in vin $mid]
     if {$k in $hold_high} {
         lappend half [list hold_p pdb vin $out]
     }
@@ -398,10 +407,14 @@ foreach k $stage_order {
         lappend gates pdb
     }
     set bottom [row p$k [expr {$bottom - $row_gap}] 0 [concat $half $starve [mirror $half]] \
-        $gates [list [pair $out] top_ref$k vin top_out$k [pair $mid] [pair $buffer]]]
+        $gates [concat [list [pair $out] top_ref$k vin top_out$k [pair $mid]] $buffer_track]]
 
     # NMOS row: buffers, hold, down device, bottom segments
-    set half [list [list buf2_n $mid vss $buffer] [list buf1_n $in vss $mid]]
+    set half {}
+    if {$k in $tapped} {
+        lappend half [list buf2_n $mid vss $buffer]
+    }
+    lappend half [list buf1_n $in vss $mid]
     if {$k ni $hold_high} {
         lappend half [list hold_n pd vss $out]
     }
@@ -413,7 +426,7 @@ foreach k $stage_order {
         lappend gates pd
     }
     set bottom [row n$k [expr {$bottom - $row_gap}] 1 [concat $half $starve [mirror $half]] \
-        $gates [list [pair $out] bottom_ref$k vss bottom_out$k [pair $mid] [pair $buffer]]]
+        $gates [concat [list [pair $out] bottom_ref$k vss bottom_out$k [pair $mid]] $buffer_track]]
 }
 
 
