@@ -11,6 +11,7 @@ set size(down)    {nfet 2 0.15}
 set size(hold_p)  {pfet 0.42 0.15}
 set size(hold_n)  {nfet 0.42 0.15}
 set size(buf1_p)  {pfet 0.84 0.18}
+set size(buf1_p2) {pfet 1.2 0.18}
 set size(buf1_n)  {nfet 0.42 0.5}
 set size(buf2_p)  {pfet 1.68 0.15}
 set size(buf2_n)  {nfet 0.84 0.15}
@@ -395,7 +396,7 @@ foreach k $stage_order {
     if {$k in $tapped} {
         lappend half [list buf2_p $mid vin $buffer]
     }
-    lappend half [list buf1_p $in vin $mid]
+    lappend half [list [expr {$k == 2 ? "buf1_p2" : "buf1_p"}] $in vin $mid]
     if {$k in $hold_high} {
         lappend half [list hold_p pdb vin $out]
     }
