@@ -88,3 +88,152 @@ bench is not built yet, the row or bench stands in ``signoff/pending``.
      - misses the 30 minute aim
      - Planted circuit faults aim at short benches, and a loop deck stays under 10 CPU minutes.
      - CI time printed by ``.ci/run``
+
+Second round and third reading
+------------------------------
+
+After the first transistor runs the plan was read again, once by a reviewer who had no part in
+it and once more after it was revised. Each fault below was fixed in the plan before the work
+that it concerns. Findings 13, 18, 19 and 21 concern the controller in the stock OpenROAD flow,
+which is not built yet, so their rows stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - Matching the rings by area alone takes the untrimmed spread from 8.6 % to 2 % only with
+       about 18 times the gate area on the OUT bias nets, whose pole already sets the sense lag.
+     - blocks droop or quiescent
+     - Match by overdrive first and by area only as far as the sense lag allows. Matched units
+       are separate instances, since copies made with m share one mismatch draw.
+     - ``vcopair`` over 20 mismatch samples (rows ring_mismatch and vco_offset_trimmed);
+       ``senselag`` at every corner
+   * - 12
+     - A wake at 2 mA at ss settles from below inside the deadband, no reversal comes, soft start
+       never ends, and the next load step is taken with one-unit steps.
+     - breaks function
+     - Soft start also ends one edge after the first timeout.
+     - Controller bench cases ``loaded_wake_ramp``, ``loaded_wake_rest`` and
+       ``loaded_wake_step``; ``wakestep`` at ss (row droop_loaded_wake)
+   * - 13
+     - The proportional term adds a second saturating adder after the step select, with 4 ns
+       of negative slack at ss before it.
+     - blocks the flow's slack rows
+     - Fold p into registered step candidates, so that one narrow add stays before the enables.
+     - Candidates registered a cycle ahead in ``rtl/ddr_ctrl.sv``; the flow rows are pending
+   * - 14
+     - Eight rest phases and a light-load bench at three corners take CI past 30 minutes.
+     - misses the 30 minute aim
+     - CI runs the two worst phases per corner; the full sweep is ``make droop-sweep``, with its
+       results in doc/notes/loop-droop-sweep.rst.
+     - CI time printed by ``.ci/run``
+   * - 15
+     - A broken common centroid as the planted layout fault is caught by no check.
+     - the fault is never caught
+     - Plant a slip that the tools see.
+     - The open OUT trim unit (tests/faults/trim_unit_open.patch), failed by LVS in
+       ``signoff/ddr_vco_pair.toml``
+   * - 16
+     - At ff and 0.1 mA the loop cycles by 81 mV peak to peak with the code at 0 and 1.
+     - blocks light-load regulation
+     - Scale the proportional term by the code, capped at 4 units, with a code floor of 1 in the
+       products.
+     - ``lightload`` at every corner (rows lightload_mean, lightload_ripple, lightload_droop)
+   * - 17
+     - In the ss load step the beat changed twice within 24 ns of the edge, yet the integer code
+       first moved at 79 ns, and one transistor run is one draw of the rest phase.
+     - blocks droop
+     - Take the worst over rest phases, and judge each lever of the step law on the model at
+       every corner before transistors.
+     - ``loadstep`` at the two worst phases per corner; ``make droop-sweep``;
+       doc/notes/loop-droop-levers.rst
+   * - 18
+     - The landed controller missed a 3.8 ns clock in the stock flow by 14 ns at the slow corner,
+       and a 7-bit saturating add alone by 0.5 ns.
+     - blocks every flow slack row
+     - A narrow add in the accumulator's recurrence, registered step candidates and incremental
+       segment enables.
+     - Flow rows, pending
+   * - 19
+     - The samplers' outputs change 0.17 to 0.41 ns after CK_REF, and a clock tree with more
+       insertion delay lets the controller capture them in the same edge.
+     - breaks function in silicon
+     - The SDC bounds A and B by the samplers' clock-to-output, so that hold is checked.
+     - Flow hold row, pending
+   * - 20
+     - KVCO x 1.5 is no clean droop lever: it oscillates at 5 mA at ff with the code-scaled term,
+       since the controller reads the error in REF cycles.
+     - blocks ripple rows
+     - Raise KVCO only at ss, and lower P_KNEE and KP by the same factor in the same trial.
+     - Model trials in doc/notes/loop-droop-levers.rst
+   * - 21
+     - One saturating adder in the enable path is 1.3 ns short at ss_n40C_1v60, and the samplers'
+       input delay adds to it.
+     - blocks flow_setup_slack
+     - A and B only drive the select, and the adder left in the recurrence is narrow.
+     - Flow rows, pending
+   * - 22
+     - Drawing the sense core while it is resized fails LVS at each change and moves the figures
+       that the levers were judged with.
+     - blocks the work order
+     - Settle the sizes at block level, draw, then tune once more on the extracted core.
+     - LVS in ``signoff/ddr_vi_pair.toml`` and ``signoff/ddr_vco_pair.toml``
+   * - 23
+     - A ceiling of 1.3 with ten LSB of trim difference reaches 1.47 to 1.53, a 56 % tap duty
+       narrows the alias window, and no bench wakes from VOUT near VIN.
+     - breaks function
+     - Clamp at about 0.7 and 1.2 of rest, hold the tap duty at 50 +- 3 %, and wake at ff from
+       VOUT near VIN with the worst trim skew.
+     - ``ccorange`` rows fout_floor, fout_ceiling, tap0_duty, tap2_duty; ``vcopair`` rows on the
+       trimmed samples; ``wakehigh`` at ff (row wake_from_vin)
+   * - 24
+     - No work order asked for the tests of the new measurements, and no locked model row could
+       catch a slip.
+     - blocks the release
+     - Add the measurement tests, and a model row with a fault that names it.
+     - ``make measure-test`` and ``make block-measure-test``; the model row is pending
+
+Three further cases
+-------------------
+
+A second reading of the plan against the specification found three more cases, by hand and
+without simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - The trim makes the OUT ring a few LSB faster, and the ceiling is a copy of the REF current,
+       so a wake from VOUT near VIN can push f_OUT/f_REF past 1.5. The sampled beat then aliases,
+       reads VOUT as low, and the code climbs to 127.
+     - breaks function
+     - The clamp sits at about 0.7 and 1.2 of rest, and rows hold f_OUT/f_REF within 0.55 to 1.45
+       on every trimmed mismatch sample, with the trim codes two steps inside their range.
+     - ``ccorange`` at every corner; ``vcopair`` rows fout_floor_trimmed, fout_ceiling_trimmed
+       and trim_inside; ``wakehigh`` at ff
+   * - 26
+     - The load step starts from one beat phase, and the droop depends on that phase by tens of
+       millivolts.
+     - blocks droop
+     - Sweep the rest phase over the four (A, B) states and both prior directions, and take the
+       worst two phases per corner into CI.
+     - ``make droop-sweep``; ``loadstep`` at its named phases
+   * - 27
+     - Below 1 mA the step floor of 4 units makes a limit cycle of about 120 mV peak to peak
+       that no bench sees.
+     - blocks light-load regulation
+     - Scale the proportional term by the code, with a code floor of 1, and hold the mean and
+       ripple after a release to 0.1 mA at every corner.
+     - ``lightload`` at every corner

@@ -21,8 +21,8 @@ The front-end current is the ccorange supply at VOUT = 1.40 V and tt, except whe
 slower edges made the first inverter of every tap buffer conduct through for longer, so the
 front end drew 62 uA more than the schematic. Only nodes 0 and 2 of each ring drive a clock or a
 tap, so the second inverter now sits only there, and the other nodes keep the first inverter as
-their equal load. The loop's quiescent current at 1 mA and tt was 357 uA before that change,
-against the row's 350 uA.
+their equal load. The loop's quiescent current at 1 mA and tt (``signoff sim signoff/demi_droop.toml quiescent
+--corner tt``) was 357 uA before that change, against the row's 350 uA, and 323 uA after it.
 
 The KVCO row at ss and 85 C stays open at 231 MHz/V. Wider starve devices raise f0 and KVCO in
 proportion, but the 25 % that the row needs would add about 35 uA to a quiescent current that
