@@ -123,3 +123,6 @@ Not run
   on which ``senselag`` misses the sense_lag row at tt, ss and ff as well (see "Sense lag of the
   extracted V-I pair").
 - The loop benches (regulate, loadstep, release, wake, psrr, pdcurrent, quiescent) and the model.
+- The ring pair as redrawn after commit 510c601 (split trim banks, no node capacitors, fewer
+  buffers). Every figure above comes from the ``ddr_vco_pair`` schematic of that commit, so
+  ``make crossings`` must be run again on the present design.

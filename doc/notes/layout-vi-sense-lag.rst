@@ -44,12 +44,8 @@ Ad-hoc variants of the extracted netlist at tt, with the 119 fF capacitor, gave:
 +------------------------------------------------------+----------------+
 
 Most of the loss is the load on the two OUT nets, and the coupling adds about 1 ns. Removing
-every wire on both nets still leaves 19.4 ns at tt, so a layout change alone can't restore the
-margin at ss. The fix needs both of the following in ``ddr_vi_pair``, which is drawn and whose
-sizes are frozen, so neither has been made:
-
-- Route ``head_out`` and ``i_out`` as short as the rows allow, with a grounded track between each
-  and its REF twin.
-- Speed up the recovery from the floor, for example with fewer throttle units, so that the OUT
-  head stops closer to its rest level. The note "Slow recovery from the raised floor" gives the
-  lag on the schematic for 5, 7 and 14 units. This has not been tried on the layout.
+every wire on both nets still leaves 19.4 ns at tt, which fits the note "Sense lag of the
+extracted core": the rest sits on ``floor_out``, and its fix (a catch for ``floor_out`` and a
+redraw of ``ddr_vi_pair``) is the one to make. That redraw should also keep ``head_out`` and
+``i_out`` short and put a grounded track between each of them and its REF twin. These runs were
+made with the schematic of ``ddr_vco_pair`` as it stood at commit 510c601.
