@@ -124,5 +124,10 @@ Not run
   extracted V-I pair").
 - The loop benches (regulate, loadstep, release, wake, psrr, pdcurrent, quiescent) and the model.
 - The ring pair as redrawn after commit 510c601 (split trim banks, no node capacitors, fewer
-  buffers). Every figure above comes from the ``ddr_vco_pair`` schematic of that commit, so
-  ``make crossings`` must be run again on the present design.
+  buffers). Every figure above comes from the ``ddr_vco_pair`` schematic of that commit. On the
+  present schematics, ``make crossings CROSSING_BENCHES=senselag`` at commit fa7daf0 printed
+  14.7, 23.7 and 12.4 ns at slow_cold_high, slow_low_passives and fast_high_passives, and failed
+  at fast_hot_low. The redrawn ring schematic has no node capacitors, since its layout carries
+  that load, so there its REF ring ran at 418 MHz (ccorange) and the bench's count of 400 edges
+  ended before its last step. The crossings should therefore be run with the layout keys of both
+  drawn blocks, as CI runs them.
