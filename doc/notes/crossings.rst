@@ -129,5 +129,5 @@ Not run
   14.7, 23.7 and 12.4 ns at slow_cold_high, slow_low_passives and fast_high_passives, and failed
   at fast_hot_low. The redrawn ring schematic has no node capacitors, since its layout carries
   that load, so there its REF ring ran at 418 MHz (ccorange) and the bench's count of 400 edges
-  ended before its last step. The crossings should therefore be run with the layout keys of both
-  drawn blocks, as CI runs them.
+  ended before its last step. benches/crossings.toml now carries the layout keys of both drawn
+  blocks, as CI does, and the table above has not been rerun with them.
