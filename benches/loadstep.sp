@@ -1,23 +1,81 @@
-demi-droop load step, 1 to 8 mA in 0.5 us
+demi-droop load step, 1 to 8 mA in 0.5 us, from set rest phases
 
-.param preset_code=4 pd_release=20n supply_ripple=0
+* The preset is the 1 mA rest code of each corner, so the loop rests early; any code serves.
+.param preset_code={vdd < 1.71 ? 12 : vdd > 1.89 ? 3 : 5} pd_release=20n supply_ripple=0
+.param phase_index=-1
+.csparam phase_chosen={phase_index}
+.csparam supply_level={vdd}
 .include loop_fixture.spice
 
-* load, ramped in after wake, then the step
-iload vout 0 pwl(0 0 0.1u 0 0.4u 1m 1u 1m 1.5u 8m)
+* VOUT starts at 1.40 V, the 1 mA load from wake, the step to 8 mA once the beat is placed
+.ic v(vout)=1.40
+iload vout 0 pwl(0 0 20n 0 70n 1m)
+istep vout 0 pwl(0 0 1u 0 1.5u 7m)
 
 .tran 50p 6u
 
 .control
-save vout
-run
-let edge_at = 1u
-let before_from = 0.9u
-let final_from = 5u
-let final_to = 6u
-let band_share = 0.02
-source benches/measure/load_edge.ctl
+save vout xdut.ck_ref xdut.xcore.tap0 xdut.xcore.tap2 xdut.a xdut.b
+set root = "$ROOT"
+let place_from = 0.4u
+let ramp_earliest = 0.8u
+let ramp_latest = 1.8u
+let step_rise = 0.5u
+let step_amount = 7m
+let level = supply_level / 2
+
+* Take the two worst phases of the recorded sweep at this corner, or the one asked for
+if phase_chosen ge 0
+  compose phases values $&phase_chosen $&phase_chosen
+  let count = 1
+else
+  let count = 2
+  if supply_level lt 1.71
+    compose phases values 2 5
+  else
+    if supply_level gt 1.89
+      compose phases values 2 5
+    else
+      compose phases values 2 5
+    end
+  end
+end
+let worst_droop = 0
+let index = 0
+while index lt count
+  let phase_index = phases[index]
+
+  * Run the first phase to the end for the settling, the others past their minimum
+  if index = 0
+    let run_to = 6u
+  else
+    let run_to = ramp_latest + 0.6u
+  end
+  source benches/measure/rest_phase.ctl
+  let before_from = ramp_at - 0.1u
+  let latest = ramp_at + 0.6u
+  echo "$placed_name = $&placed"
+  if index = 0
+    let run_full = phase_chosen lt 0
+  else
+    let run_full = 0
+  end
+  if run_full
+    resume
+    let edge_at = ramp_at
+    let final_from = 5u
+    let final_to = 6u
+    let band_share = 0.02
+    source benches/measure/load_edge.ctl
+    echo "settle_us = $&settle_us"
+  else
+    source benches/measure/droop_stop.ctl
+  end
+  echo "$droop_name = $&droop_v"
+  let worst_droop = worst_droop + (droop_v - worst_droop) * (droop_v gt worst_droop)
+  let index = index + 1
+end
+let droop_v = worst_droop
 echo "droop_v = $&droop_v"
-echo "settle_us = $&settle_us"
 .endc
 .end
