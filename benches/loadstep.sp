@@ -40,8 +40,14 @@ else
     end
   end
 end
+* Keep these in the constant plot, since each phase opens its own
 let worst_droop = 0
+let placed_count = 0
 let index = 0
+let phase_index = 0
+let run_to = 0
+let run_full = 0
+let settle_us = 0
 while index lt count
   let phase_index = phases[index]
 
@@ -72,10 +78,13 @@ while index lt count
     source benches/measure/droop_stop.ctl
   end
   echo "$droop_name = $&droop_v"
-  let worst_droop = worst_droop + (droop_v - worst_droop) * (droop_v gt worst_droop)
+  source benches/measure/worst_droop.ctl
+  let placed_count = placed_count + placed
   let index = index + 1
 end
 let droop_v = worst_droop
 echo "droop_v = $&droop_v"
+echo "phases_placed = $&placed_count"
+rusage time
 .endc
 .end

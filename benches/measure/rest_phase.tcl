@@ -98,7 +98,9 @@ proc place::span {edges k} {
 }
 
 # Measure the phase track over the quiet samples before now
-# Returns {phase rate period samples} with the phase at now and the rate in cycles per second.
+# Returns {phase rate period count}: the last sample's phase carried on to now at the rate
+# fitted over the window (cycles per second), the mean REF period, and the number of quiet
+# samples. Fewer than three fall back on the last four.
 proc place::track {samples quiet now window} {
     set from [expr {max($quiet, $now - $window)}]
     set chosen [lmap sample $samples {
@@ -108,7 +110,10 @@ proc place::track {samples quiet now window} {
     if {$quiet_count < 3} {
         set chosen [lrange $samples end-3 end]
     }
-    lassign [beat::drift $chosen $now] rate phase
+    set last [lindex $samples end]
+    lassign [beat::drift $chosen $now] rate
+    set phase [expr {[dict get $last phase] + $rate * ($now - [dict get $last time])}]
+    set phase [expr {$phase - floor($phase)}]
     set periods [lmap sample $chosen { dict get $sample period }]
     set period [expr {[tcl::mathop::+ {*}$periods] / [llength $periods]}]
     return [list $phase $rate $period $quiet_count]
@@ -333,7 +338,9 @@ proc place::step {path waves control} {
     set up [expr {[dict get $state direction] eq "up"}]
 
     if {[dict get $state regime] eq "turning"} {
-        # Wait for the turning beat to bring the target, or its neighbour for a kick
+        # Wait for the turning beat to bring the target, or kick it in from its neighbour
+        # The state is taken from the phase here, since the samplers show it a cycle late.
+        set k_phase [dict get $beat::positions [beat::state_of $phase [lrange $edges 1 3]]]
         set position [expr {($phase - $low) / ($high - $low)}]
         set neighbour [expr {($target + ($up ? 1 : -1)) & 3}]
         lassign [place::span $edges $neighbour] neighbour_low neighbour_high
@@ -341,29 +348,32 @@ proc place::step {path waves control} {
             <= [dict get $history gap]}]
         set interval [dict get $state poll]
         set ramp_at ""
+        set next_stop [expr {$now + $interval}]
         if {$now < $earliest - $interval} {
             set next_stop [expr {min($earliest - $interval, $now + 100e-9)}]
         } elseif {$now >= $latest} {
             set ramp_at [expr {$now + $edge}]
             append note ", out of time"
-        } elseif {$k_now == $target && $rising == $up} {
-            # In the target state, entered the right way
-            if {$rate < 0 || $phase >= $goal - 0.01} {
-                if {$position >= 0.55 || $rate >= 0} {
+        } elseif {$k_phase == $target && $rising == $up} {
+            # In the target state, entered the right way: step at the goal or on the way out
+            if {$rate <= 0 || $phase >= $goal} {
+                if {$position >= 0.55} {
                     set ramp_at [expr {max($earliest, $now + $edge)}]
                 }
             } else {
                 set hit [expr {$now + ($goal - $phase) / $rate}]
                 if {$hit <= $now + $interval} {
                     set ramp_at [expr {max($earliest, $hit)}]
+                } else {
+                    set next_stop [expr {min($now + $interval, $hit - 10e-9)}]
                 }
             }
-        } elseif {$k_now == $neighbour && ($rising != $up || $neighbour_rest)} {
-            # Kick across into the target, then step
+        } elseif {$k_phase == $neighbour && ($rising != $up || $neighbour_rest)} {
+            # Kick across into the target, then check where it landed
             set direction [expr {$up ? "up" : "down"}]
             set land [place::unwrap_landing $phase $goal $direction]
             set use [expr {$gain eq "" ? [dict get $state gain_guess] : $gain}]
-            set start [expr {max($now + $edge, $earliest - 20e-9)}]
+            set start [expr {max($now + $edge, $earliest - 40e-9)}]
             set finish [expr {$start + 20e-9}]
             foreach pass {1 2} {
                 set free [expr {$phase + $rate * ($finish + 2 * $lag - $now)}]
@@ -371,7 +381,9 @@ proc place::step {path waves control} {
                 lassign [place::add_pulse $state $start $area] planned finish
             }
             set state $planned
-            set ramp_at [expr {max($earliest, $finish + 2 * $lag)}]
+            dict set state before [list $now $phase $rate $area]
+            dict set state kick_end [expr {$finish + $lag}]
+            set next_stop [expr {$finish + 2 * $lag}]
             append note [format ", kick %+.3f cycle at %.1f ns" [expr {$land - $phase}] \
                 [expr {$start * 1e9}]]
         }
@@ -383,10 +395,9 @@ proc place::step {path waves control} {
             puts [format "%s, step at %.1f ns" $note [expr {$ramp_at * 1e9}]]
             return
         }
-        if {![info exists next_stop]} {
-            set next_stop [expr {$now + $interval}]
-        }
-        dict set state quiet [expr {$now - 60e-9}]
+        set quiet [expr {$now - 60e-9}]
+        if {[dict exists $state kick_end]} { set quiet [expr {max($quiet, [dict get $state kick_end])}] }
+        dict set state quiet $quiet
         place::save $path $state
         place::write_control $control $state $next_stop 1 {}
         puts $note
@@ -494,7 +505,8 @@ proc place::report {path waves control} {
     place::write_control $control $state $now 0 $extra
 }
 
-# Run a command with its arguments
+# Run a command with its arguments, unless sourced by a test
+if {[info script] ne $::argv0} return
 set command [lindex $argv 0]
 set arguments [lrange $argv 1 end]
 if {[llength $arguments] > 0} {

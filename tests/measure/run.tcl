@@ -35,5 +35,22 @@ foreach deck [lsort [glob tests/measure/*.sp]] {
         }
     }
 }
+# Run the Tcl tests of the beat reading
+foreach script [lsort [glob tests/measure/*_test.tcl]] {
+    set name [file rootname [file tail $script]]
+    set status [catch {exec tclsh $script 2>@1} output]
+    set misses [regexp -all -line {^check .* = fail} $output]
+    set checks [regexp -all -line {^check .* = pass$} $output]
+    if {$status == 0 && $misses == 0 && $checks > 0} {
+        incr passed
+        puts "measure tests: $name passed ($checks checks)"
+    } else {
+        incr failed
+        puts "measure tests: $name FAILED ($checks passed checks, $misses failed checks)"
+        foreach line [split $output \n] {
+            if {[regexp {^check .* = fail|error|Error} $line]} { puts "    $line" }
+        }
+    }
+}
 puts "measure tests: $passed passed, $failed failed"
 exit [expr {$failed > 0}]

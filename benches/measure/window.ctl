@@ -1,0 +1,6 @@
+*ng_script
+* VOUT mean and ripple over a window
+
+* Needs window_from and window_to as vectors, after a transient that saved v(vout).
+meas tran vout_mean_v avg v(vout) from=$&window_from to=$&window_to
+meas tran ripple_pp_v pp v(vout) from=$&window_from to=$&window_to
