@@ -7,9 +7,9 @@ CELLS := ddr_divider_pair ddr_vi_pair ddr_vco_pair ddr_dff ddr_array ddr_cout
 SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
-.PHONY: all netlists measure-test figures-test netlist-test senselag-test check clean droop-sweep
+.PHONY: all netlists layout layout-png sim crossings measure-test figures-test netlist-test senselag-test check clean droop-sweep
 
-all: netlists cosim ctrl-cells
+all: netlists layout cosim ctrl-cells
 
 include mk/ctrl.mk
 
@@ -20,6 +20,49 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -q -x -n -s --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o $(@D) $<
 	@test -s $@
+
+# Draw the layouts from their Magic scripts
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.mag,$(wildcard layout/*.tcl))
+
+layout: $(LAYOUTS)
+
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	cd $(@D) && $(MAGIC) ../../$< < /dev/null > $*.log 2>&1
+	@test -s $@ || { tail -n 20 $(@D)/$*.log; exit 1; }
+	@grep '^$*:' $(@D)/$*.log
+
+# Picture each layout for the documentation
+layout-png: $(LAYOUTS:build/layout/%.mag=doc/%_layout.png)
+
+build/layout/%.gds: build/layout/%.mag
+	cd $(@D) && printf 'load $*\ngds write $*.gds\nquit -noprompt\n' | $(MAGIC) > $*.gds.log 2>&1
+	@test -s $@ || { tail -n 20 $(@D)/$*.gds.log; exit 1; }
+
+doc/%_layout.png: build/layout/%.gds scripts/layout_png.py
+	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=$@
+
+# Run the main job, the load step at typical
+sim: all
+	signoff sim signoff/demi_droop.toml loadstep --corner tt
+
+# Run the block benches once at the crossings of the ranges, outside CI
+CROSSING_CORNERS := slow_cold_high fast_hot_low slow_low_passives fast_high_passives
+CROSSING_BENCHES := ccorange senselag dff unitres
+
+crossings: all
+	@mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+	    for corner in $(CROSSING_CORNERS); do \
+	        echo "crossings: $$bench at $$corner"; \
+	        signoff sim benches/crossings.toml $$bench --corner $$corner \
+	            > build/crossings/$$bench.$$corner.log 2>&1 || echo "crossings: $$bench at $$corner failed"; \
+	        grep -E "^[a-z_0-9]+ = " build/signoff/crossings.sim.$$bench/spec/$$bench/$$corner/run.log \
+	            > build/crossings/$$bench.$$corner.figures || echo "crossings: $$bench at $$corner printed no figures"; \
+	    done; \
+	done
 
 # Test the measurement scripts on known waveforms
 measure-test:

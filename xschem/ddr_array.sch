@@ -35,6 +35,13 @@ C {lab_pin.sym} -20 100 0 1 {name=l6 lab=pd}
 C {lab_pin.sym} 20 130 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 20 100 0 0 {name=l8 lab=vss}
 T {2x, drives twelve NAND inputs} 60 80 0 0 0.2 0.2 {}
+T {Output discharge in power-down} 400 -20 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=discharge W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 70 0 0 {name=l_discharge_d lab=vout}
+C {lab_pin.sym} 380 100 0 1 {name=l_discharge_g lab=pd}
+C {lab_pin.sym} 420 130 0 0 {name=l_discharge_s lab=vss}
+C {lab_pin.sym} 420 100 0 0 {name=l_discharge_b lab=vss}
+T {0.42/1: holds VOUT near 0 V against the units' leakage, so a wake never starts with VOUT near VIN, where the clamp ceiling is least certain} 460 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=driver_s6_pa W=4.0 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 430 0 0 {name=l9 lab=gate_s6}
 C {lab_pin.sym} -20 400 0 1 {name=l10 lab=en_s6}
@@ -439,6 +446,8 @@ C {lab_pin.sym} 5680 800 0 1 {name=l268 lab=gate_d}
 C {lab_pin.sym} 5720 770 0 0 {name=l269 lab=vin}
 C {lab_pin.sym} 5720 800 0 0 {name=l270 lab=vin}
 T {2.78 kohm at ss, -40 C; L 0.18 for leakage} 5760 780 0 0 0.2 0.2 {}
+T {dither unit kept at one whole unit: a fraction of a unit leaves currents between two codes} 5760 860 0 0 0.2 0.2 {}
+T {that no code reaches, and the light load limit-cycles across that gap} 5760 885 0 0 0.2 0.2 {}
 C {capa.sym} 5600 1000 0 0 {name=Cwire_d m=1 value=2f}
 C {lab_pin.sym} 5600 970 0 0 {name=l271 lab=gate_d}
 C {lab_pin.sym} 5600 1030 0 0 {name=l272 lab=vss}
