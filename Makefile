@@ -80,15 +80,19 @@ netlist-test:
 senselag-test:
 	tclsh tests/senselag/known_answer.tcl
 
-# Sweep the droop over the eight rest phases at three corners, two runs at a time
+# Sweep the droop over the eight rest phases at three corners, three runs at a time
 # A run that fails stays in the table as a failure, so the target goes on past it.
 DROOP_SWEEP := build/droop_sweep
+comma := ,
+space := $(empty) $(empty)
+DRAWN := $(shell sed -n '/^\[\[cell\]\]/,/^layout/s/^name = "\(.*\)"/\1/p' signoff/demi_droop.toml)
+
 droop-sweep: all
 	@mkdir -p $(DROOP_SWEEP)
 	-signoff sim signoff/demi_droop.toml loadstep --corner tt,ss,ff \
-	  --at phase_index=0,1,2,3,4,5,6,7 -j 2 --out $(DROOP_SWEEP)/runs > $(DROOP_SWEEP)/sim.log 2>&1
+	  --at phase_index=0,1,2,3,4,5,6,7 -j 3 --out $(DROOP_SWEEP)/runs > $(DROOP_SWEEP)/sim.log 2>&1
 	tclsh benches/measure/droop_sweep.tcl $(DROOP_SWEEP)/runs doc/notes/loop-droop-sweep.rst \
-	  "make droop-sweep on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- benches spice xschem rtl || echo ' with local changes'), schematic netlists"
+	  "make droop-sweep on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- benches spice xschem rtl layout || echo ' with local changes'), extracted layout of $(subst $(space),$(comma) ,$(DRAWN)), schematics of the other leaf cells"
 
 # Run own tests, then sign off every configuration
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
