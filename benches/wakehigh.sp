@@ -1,22 +1,31 @@
 demi-droop wake from VOUT near VIN, worst trim skew
 
+.param preset_code=4 pd_release=20n supply_ripple=0
 .include loop_fixture.spice
-.param preset_code=4 pd_release=0.3u supply_ripple=0
 
-* trim codes of the worst skew in the mismatch run
-.param trim_ref_code=3 trim_out_code=15
+* Start VOUT at VIN, since the array discharges it in power-down. The short pd pulse leaves it
+* there, so the wake meets the clamp ceiling with the skew of the trim codes below.
+.ic v(vout)={vdd}
 
-* no load in power-down, so VOUT floats up; 2 mA from the release of pd
+* 2 mA from the release of pd
 iload vout 0 pwl(0 0 {pd_release} 0 {pd_release+10n} 2m)
 
 .tran 50p 6u
 
 .control
 save vout
+
+* Set the trim codes of the worst skew in the mismatch run, OUT ring fastest
+alterparam trim_ref_code = 13
+alterparam trim_out_code = 3
+reset
 run
-meas tran vout_start_v find v(vout) at=0.3u
+
+meas tran vout_start_v find v(vout) at=20n
+meas tran vout_end_v avg v(vout) from=5u to=6u
 echo "vout_start_v = $&vout_start_v"
-let edge_at = 0.3u
+echo "vout_end_v = $&vout_end_v"
+let edge_at = 20n
 let target_v = 1.40
 let band_share = 0.03
 source benches/measure/band_entry.ctl

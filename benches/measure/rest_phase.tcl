@@ -28,6 +28,7 @@ namespace eval place {
         poll 25e-9
         gain_guess -4.0e8
         gain_safe -5.2e8
+        gain_f0 150e6
     }
 }
 
@@ -300,6 +301,11 @@ proc place::step {path waves control} {
     set k_now [dict get $beat::positions [dict get $history state]]
     set rising [dict get $history rising]
     set gain [dict get $state gain]
+
+    # Scale the first guesses of the gain by the REF frequency, since KVCO follows f0
+    set scale [expr {1.0 / ($period * [dict get $state gain_f0])}]
+    set guess [expr {$scale * [dict get $state gain_guess]}]
+    set safe [expr {$scale * [dict get $state gain_safe]}]
     set note [format "place: %.1f ns %s %s phase %.3f rate %+.2f MHz" [expr {$now * 1e9}] \
         [dict get $history state] [expr {$rising ? "up" : "down"}] $phase [expr {$rate / 1e6}]]
 
@@ -307,13 +313,12 @@ proc place::step {path waves control} {
     set before [dict get $state before]
     if {$before ne ""} {
         lassign $before time_before phase_before rate_before area
-        set use [expr {$gain eq "" ? [dict get $state gain_guess] : $gain}]
+        set use [expr {$gain eq "" ? $guess : $gain}]
         set free [expr {$phase_before + $rate_before * ($now - $time_before)}]
         set moved [place::near [expr {$phase - $free}] [expr {$area * $use}]]
         if {abs($area * $use) > 0.04} {
             set learned [expr {$moved / $area}]
-            set guess [dict get $state gain_guess]
-            if {$learned / $guess > 0.4 && $learned / $guess < 2.5} {
+            if {$learned / $guess > 0.25 && $learned / $guess < 3.0} {
                 set gain $learned
                 dict set state gain $gain
                 dict set state gain_source pulse
@@ -372,7 +377,7 @@ proc place::step {path waves control} {
             # Kick across into the target, then check where it landed
             set direction [expr {$up ? "up" : "down"}]
             set land [place::unwrap_landing $phase $goal $direction]
-            set use [expr {$gain eq "" ? [dict get $state gain_guess] : $gain}]
+            set use [expr {$gain eq "" ? $guess : $gain}]
             set start [expr {max($now + $edge, $earliest - 40e-9)}]
             set finish [expr {$start + 20e-9}]
             foreach pass {1 2} {
@@ -409,7 +414,7 @@ proc place::step {path waves control} {
         [dict get $state margin]] kind boundary direction landing
     set last_change [dict get $history last_change]
     set residual [expr {$rate * ($lag + $edge)}]
-    set use [expr {$gain eq "" ? [dict get $state gain_guess] : $gain}]
+    set use [expr {$gain eq "" ? $guess : $gain}]
     set late [expr {$now > $latest - 2.0 * [dict get $state trim_lead]}]
 
     if {$kind eq "trim" || $late} {
@@ -455,7 +460,7 @@ proc place::step {path waves control} {
         set ready [expr {$last_change + [place::rest_cycles [expr {$state_high - $state_low}]] * $period}]
         if {$ready > $start} { set start $ready }
     }
-    set pulse_gain [expr {$gain eq "" ? [dict get $state gain_safe] : $gain}]
+    set pulse_gain [expr {$gain eq "" ? $safe : $gain}]
     set aim [place::unwrap_landing $phase $landing $direction]
     set finish [expr {$start + 20e-9}]
     foreach pass {1 2} {

@@ -108,6 +108,19 @@ check "fast reversal" [expr {[dict get $history reversal_seen] == 1}]
 lassign [beat::drift [lrange $samples end-20 end] [dict get [lindex $samples end] time]] rate
 check "fast rate" [expr {abs($rate - ($f_fast - $f_ref)) < 0.01 * abs($f_fast - $f_ref)}] $rate
 
+# Track the phase on to a later time at the fitted rate, both ways of the drift
+puts "beat tests: phase track"
+foreach {name rings f_track} [list slow $work/slow.dat $f_out fast $work/fast.dat $f_fast] {
+    set samples [beat::samples [place::read_waves $rings] 0.9]
+    set now [expr {[dict get [lindex $samples end] time] + 20e-9}]
+    lassign [place::track $samples 0.0 $now 150e-9] phase rate period count
+    set expected [known_phase $now $f_track 0.37]
+    set error [expr {abs([place::near [expr {$phase - $expected}] 0.0])}]
+    check "$name track phase" [expr {$error < 2e-3}] "$phase against $expected"
+    check "$name track rate" [expr {abs($rate - ($f_track - $f_ref)) < 0.01 * abs($f_track - $f_ref)}] $rate
+    check "$name track period" [expr {abs($period * $f_ref - 1.0) < 1e-3}] $period
+}
+
 # Report at a known phase: the state, direction, cycles since the change and position
 puts "beat tests: report"
 place::start $work/report.state $work/report.ctl phase 2 earliest 1e-6 latest 2e-6 level 0.9 \
