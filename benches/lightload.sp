@@ -11,6 +11,7 @@ iload vout 0 pwl(0 0 0.05u 0 0.85u 8m 1u 8m 1.5u 0.1m 5u 0.1m 5.5u 8m)
 .control
 save vout
 let ramp_at = 5u
+let ramp_end = 5.5u
 let before_from = 4.9u
 let latest = 6u
 stop when time > $&ramp_at

@@ -59,6 +59,7 @@ while index lt count
   end
   source benches/measure/rest_phase.ctl
   let before_from = ramp_at - 0.1u
+  let ramp_end = ramp_at + step_rise
   let latest = ramp_at + 0.6u
   echo "$placed_name = $&placed"
   if index = 0

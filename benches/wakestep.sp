@@ -12,6 +12,7 @@ istep vout 0 pwl(0 0 3u 0 3.5u 6m)
 .control
 save vout
 let ramp_at = 3u
+let ramp_end = 3.5u
 let before_from = 2.9u
 let latest = 4.1u
 

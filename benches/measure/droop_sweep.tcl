@@ -30,7 +30,7 @@ proc sweep::read_run {folder index} {
         return [dict create name $name ok 0 reason $reason]
     }
     set held ""
-    regexp -line {^place: at the step the controller holds (\S+), last change (\S+), (\d+) cycles ago,\s+at ([0-9.]+) of the state} \
+    regexp -line {^place: at the step the controller holds (\S+), last change (\S+), (\d+) cycles ago,\s+at (-?[0-9.]+) of the state} \
         $text -> held_state held_direction held_gap held_position
     if {[info exists held_state]} {
         set held "$held_state $held_direction, $held_gap cycles, [format %.2f $held_position]"

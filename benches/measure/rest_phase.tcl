@@ -29,6 +29,7 @@ namespace eval place {
         gain_guess -4.0e8
         gain_safe -5.2e8
         gain_f0 150e6
+        pulse_max 40e-9
     }
 }
 
@@ -184,6 +185,9 @@ proc place::add_pulse {state start area} {
     set edge [dict get $state edge]
     set amplitude [dict get $state amplitude]
     set width [expr {abs($area) / $amplitude - $edge}]
+    if {$width > [dict get $state pulse_max]} {
+        set width [dict get $state pulse_max]
+    }
     if {$width < 0.0} {
         set amplitude [expr {abs($area) / $edge}]
         set width 0.0
@@ -330,9 +334,12 @@ proc place::step {path waves control} {
     # Tell a resting beat from one that turns on its own
     # Near one turn in 64 REF cycles the controller steps at most changes, so the beat keeps
     # turning, a kick along it would step the code, and the time of the step sets its phase. A
-    # resting beat that starts to turn is timed from then on.
+    # resting beat that starts to turn is timed from then on, and a turning beat that slows down
+    # is moved leg by leg.
     set turning [expr {abs($rate * $period) > 0.5 / 64.0 && $count >= 5}]
-    if {[dict get $state stage] eq "measure" || ($turning && [dict get $state regime] eq "resting")} {
+    set slowed [expr {!$turning && $count >= 5 && [dict get $state regime] eq "turning"}]
+    if {[dict get $state stage] eq "measure" || ($turning && [dict get $state regime] eq "resting")
+        || $slowed} {
         dict set state regime [expr {$turning ? "turning" : "resting"}]
         dict set state stage [dict get $state regime]
         append note ", [dict get $state regime]"

@@ -8,13 +8,14 @@ rwave vout 0 1k
 
 .control
 let ramp_at = 1u
+let ramp_end = 1.25u
 let before_from = 0.9u
 let latest = 1.6u
 stop when time > $&ramp_at
 run
 source benches/measure/droop_stop.ctl
 
-* Stop after the first dip has come back by half, before the later one
+* Stop after the first dip has come back by half and the ramp has ended, before the later dip
 if abs(droop_v - 0.15) lt 1e-3
   echo "check droop = pass"
 else
@@ -25,7 +26,7 @@ if abs(low_at - 1.1u) lt 2n
 else
   echo "check minimum time = fail $&low_at"
 end
-if (stop_at gt 1.19u) and (stop_at lt 1.25u)
+if (stop_at gt 1.25u) and (stop_at lt 1.29u)
   echo "check stop = pass"
 else
   echo "check stop = fail $&stop_at"

@@ -41,6 +41,9 @@ set good [sweep::read_run [write_run $work tt 2 sweep_good.log 0.1875] 2]
 check "good droop" [expr {[dict get $good ok] && abs([dict get $good droop] - 0.1875) < 1e-9}] $good
 check "good held" [expr {[dict get $good held] eq "11 up, 7 cycles, 0.83"}] [dict get $good held]
 check "good cpu" [expr {[dict get $good cpu] == 95.5}] [dict get $good cpu]
+set outside [sweep::read_run [write_run $work tt 1 sweep_held_outside.log 0.2125] 1]
+check "held outside its state" [expr {[dict get $outside held] eq "10 down, 7 cycles, -0.05"}] \
+    [dict get $outside held]
 set bad [sweep::read_run [write_run $work tt 3 sweep_failed.log 0] 3]
 check "failed run" [expr {![dict get $bad ok] && [string match ngspice:* [dict get $bad reason]]}] $bad
 set partial [sweep::read_run [write_run $work tt 4 sweep_no_droop.log 0] 4]

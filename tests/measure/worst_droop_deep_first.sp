@@ -9,6 +9,7 @@ rwave vout 0 1k
 
 .control
 let ramp_at = 1u
+let ramp_end = 1.2u
 let before_from = 0.9u
 let latest = 1.6u
 let worst_droop = 0
