@@ -31,12 +31,12 @@ if phase_chosen ge 0
 else
   let count = 2
   if supply_level lt 1.71
-    compose phases values 2 5
+    compose phases values 3 0
   else
     if supply_level gt 1.89
-      compose phases values 2 5
+      compose phases values 2 4
     else
-      compose phases values 2 5
+      compose phases values 2 0
     end
   end
 end
