@@ -55,7 +55,7 @@ while index lt count
   if index = 0
     let run_to = 6u
   else
-    let run_to = ramp_latest + 0.6u
+    let run_to = ramp_latest + 0.8u
   end
   source benches/measure/rest_phase.ctl
   let before_from = ramp_at - 0.1u

@@ -431,7 +431,7 @@ proc place::step {path waves control} {
         if {$last_change ne ""} {
             set ramp_at [expr {max($ramp_at, $last_change + $rest_time + 20e-9)}]
         }
-        set ramp_at [expr {min($ramp_at, $latest)}]
+        set ramp_at [expr {max(min($ramp_at, $latest), $now + $edge)}]
         set trim_at [expr {$ramp_at - [dict get $state trim_lead]}]
         if {$now < $trim_at - 10e-9 && !$late} {
             set next_stop [expr {min($trim_at, $now + 120e-9)}]
@@ -479,7 +479,8 @@ proc place::step {path waves control} {
     dict set state before [list $now $phase $rate $area]
     dict set state quiet [expr {$finish + $settle}]
     place::save $path $state
-    place::write_control $control $state [expr {$finish + $settle + 5 * $period}] 1 {}
+    set next_stop [expr {min($finish + $settle + 5 * $period, max($latest, $now + $edge))}]
+    place::write_control $control $state $next_stop 1 {}
     puts [format "%s, cross %s to %.3f from %.1f ns" $note $direction $aim [expr {$start * 1e9}]]
 }
 

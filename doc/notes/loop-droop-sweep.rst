@@ -76,3 +76,76 @@ Run: make droop-sweep on commit fb303e4, extracted layout of ddr_vi_pair, ddr_vc
      - 00_up, 10_down
 
 .. sweep table end
+
+Earlier sweeps
+--------------
+
+A second sweep (commit 6241e31) was stopped after the eight tt phases and three ss phases. Its
+ss run of 10 up stepped out of time at 1878 ns with a ramp that had been set to start at 1800 ns,
+so the first 1.1 mA of the step came at once and the droop read 766.9 mV. An out-of-time step now
+starts one edge after the stop, and the placing stops never run past the latest step time. Its
+other figures, all with the faults below mended:
+
+===== ======= ======= ======= ======= ======= ======= ======= =======
+Phase 10 up   10 down 11 up   11 down 01 up   01 down 00 up   00 down
+===== ======= ======= ======= ======= ======= ======= ======= =======
+tt    277.4   287.6   290.5 m 295.6   225.3 m 284.8   250.2   252.3
+ss    766.9 m 437.0 m 545.0 m
+===== ======= ======= ======= ======= ======= ======= ======= =======
+
+Droops are in mV, and m marks a phase that was not held as asked at the step.
+
+
+The first sweep on the extracted core (``make droop-sweep`` on commit fb303e4, extracted layout of
+ddr_vi_pair and ddr_vco_pair) placed 9 of the 24 phases. Two faults of the bench showed in it, and
+both are mended in the sweep above. A placing pulse against a fast-turning beat at ff ran on for
+700 ns, and VOUT was still rising from it when the step began, so the droop stop ended the run
+60 ns into the ramp: the 47.6 mV of 11 down at ff is that early stop, not a droop. The beat at ss
+had slowed to rest after the first reading, but was still treated as turning, so the down phases
+waited for it to move on its own and stepped out of time from the same held state (10 down and
+01 down at ss are the same run). The droop stop now runs past the end of the load ramp, the
+placing pulses are at most 40 ns long, and a turning beat that slows down is moved leg by leg.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - tt
+     - ss
+     - ff
+   * - 10 up
+     - 317.7 mV, held 10 up, 3 cycles, 0.75, 2.1 CPU min
+     - 474.0 mV (missed), held 10 up, 2 cycles, 0.12, 4.4 CPU min
+     - 230.3 mV (missed), held 11 up, 4 cycles, 0.06, 2.0 CPU min
+   * - 10 down
+     - 268.3 mV, held 10 down, 9 cycles, 0.88, 1.9 CPU min
+     - 568.4 mV (missed), held 10 down, 43 cycles, 0.36, 4.1 CPU min
+     - 249.7 mV (missed), held 10 down, 0 cycles, 0.42, 1.9 CPU min
+   * - 11 up
+     - 296.4 mV (missed), held 00 down, 3 cycles, 0.47, 3.6 CPU min
+     - 473.7 mV (missed), held 10 down, 41 cycles, 0.49, 3.7 CPU min
+     - 245.7 mV (missed), 3.7 CPU min
+   * - 11 down
+     - 308.1 mV, held 11 down, 4 cycles, 0.84, 2.1 CPU min
+     - 499.7 mV, held 11 down, 4 cycles, 0.63, 1.9 CPU min
+     - 47.6 mV (missed), held 01 up, 1 cycles, 0.07, 4.2 CPU min
+   * - 01 up
+     - 235.2 mV (missed), held 01 up, 4 cycles, 0.14, 2.5 CPU min
+     - 474.3 mV, held 01 up, 2 cycles, 0.83, 2.0 CPU min
+     - 202.0 mV (missed), 2.1 CPU min
+   * - 01 down
+     - 307.8 mV (missed), held 01 down, 1 cycles, 0.55, 2.8 CPU min
+     - 568.4 mV (missed), held 10 down, 43 cycles, 0.36, 3.1 CPU min
+     - 195.9 mV (missed), held 01 down, 2 cycles, 0.15, 3.5 CPU min
+   * - 00 up
+     - 344.5 mV (missed), held 10 down, 119 cycles, 0.43, 4.3 CPU min
+     - 473.9 mV, held 00 up, 1 cycles, 0.87, 2.3 CPU min
+     - 299.7 mV, held 00 up, 1 cycles, 0.98, 2.4 CPU min
+   * - 00 down
+     - 260.9 mV, held 00 down, 1 cycles, 0.74, 2.3 CPU min
+     - 502.7 mV, held 00 down, 2 cycles, 0.72, 1.9 CPU min
+     - 206.2 mV (missed), held 10 down, 0 cycles, 0.05, 2.1 CPU min
+   * - Worst two
+     - 00_up, 10_up
+     - 10_down, 01_down
+     - 00_up, 10_down

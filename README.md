@@ -88,6 +88,10 @@ While working, you can run one bench at one corner:
     make all
     signoff sim signoff/demi_droop.toml regulate --corner tt
 
+The load step's rest phases are swept with `make droop-sweep`, which runs `loadstep` at tt, ss
+and ff with each of the eight rest phases and writes its table into
+doc/notes/loop-droop-sweep.rst, failures too. It takes about 25 minutes with three runs at once.
+
 The controller's benches run on their own with `make ctrl-test`, and at one proportional gain with
 `make -f mk/ctrl.mk ctrl-verilator ctrl-icarus CTRL_KP=N`.
 
@@ -96,8 +100,12 @@ The controller's benches run on their own with `make ctrl-test`, and at one prop
 | Bench | Figures | Conditions |
 |---|---|---|
 | regulate | mean VOUT, ripple | 5 mA, mean and peak to peak over 4 to 6 us |
-| loadstep | droop, settling to 2 % | 1 to 8 mA in 0.5 us at 1 us |
-| release | settling to 2 % | 8 to 1 mA in 0.5 us at 1 us |
+| loadstep | droop, settling to 2 % | 1 to 8 mA in 0.5 us, started between 0.8 and 1.8 us once the beat holds the rest phase, the two worst phases of the sweep at each corner |
+| release | settling to 2 %, overshoot | 8 to 1 mA in 0.5 us at 1 us |
+| lightload | mean VOUT, ripple, droop of the step back | 8 to 0.1 mA in 0.5 us at 1 us, window 3 to 5 us, back to 8 mA in 0.5 us at 5 us |
+| wakestep | droop | wake at 2 mA (700 ohm), then 2 to 8 mA in 0.5 us at 3 us |
+| wakehigh | time into 1.40 V +- 3 %, VOUT at wake | 2 mA, VOUT from VIN, trim_ref 13 and trim_out 3 |
+| startup | pd falling to the first CK_REF rising edge | divider, converters, rings and samplers alone |
 | wake | time to 3 % of the final VOUT | 700 ohm (2 mA), pd falls at 0.1 us, VOUT from 0 V |
 | quiescent | VIN current less the load | 1 mA, averaged over 4 to 6 us |
 | pdcurrent | VIN current in power-down | pd high, VOUT held at 0 V, controller as kit cells |
