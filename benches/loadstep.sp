@@ -31,12 +31,12 @@ if phase_chosen ge 0
 else
   let count = 2
   if supply_level lt 1.71
-    compose phases values 2 5
+    compose phases values 6 2
   else
     if supply_level gt 1.89
       compose phases values 2 5
     else
-      compose phases values 2 5
+      compose phases values 3 2
     end
   end
 end

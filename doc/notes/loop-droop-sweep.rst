@@ -29,7 +29,7 @@ CI runs, at each corner, the two phases that the table names as worst (``compose
 
 .. sweep table start
 
-Run: make droop-sweep on commit fb303e4, extracted layout of ddr_vi_pair, ddr_vco_pair, schematics of the other leaf cells.
+Run: make droop-sweep on commit 933f4da, extracted layout of ddr_vi_pair, ddr_vco_pair, schematics of the other leaf cells.
 
 .. list-table::
    :header-rows: 1
@@ -39,41 +39,41 @@ Run: make droop-sweep on commit fb303e4, extracted layout of ddr_vi_pair, ddr_vc
      - ss
      - ff
    * - 10 up
-     - 317.7 mV, held 10 up, 3 cycles, 0.75, 2.1 CPU min
-     - 474.0 mV (missed), held 10 up, 2 cycles, 0.12, 4.4 CPU min
-     - 230.3 mV (missed), held 11 up, 4 cycles, 0.06, 2.0 CPU min
+     - 277.4 mV, held 10 up, 5 cycles, 0.86, 2.5 CPU min
+     - 506.1 mV (missed), held 10 down, 7 cycles, 0.22, 3.1 CPU min
+     - 230.3 mV (missed), held 11 up, 4 cycles, 0.06, 2.3 CPU min
    * - 10 down
-     - 268.3 mV, held 10 down, 9 cycles, 0.88, 1.9 CPU min
-     - 568.4 mV (missed), held 10 down, 43 cycles, 0.36, 4.1 CPU min
-     - 249.7 mV (missed), held 10 down, 0 cycles, 0.42, 1.9 CPU min
+     - 287.6 mV, held 10 down, 8 cycles, 0.98, 1.9 CPU min
+     - 437.0 mV (missed), held 11 down, 0 cycles, 0.10, 2.7 CPU min
+     - 249.7 mV (missed), held 10 down, 0 cycles, 0.42, 2.2 CPU min
    * - 11 up
-     - 296.4 mV (missed), held 00 down, 3 cycles, 0.47, 3.6 CPU min
-     - 473.7 mV (missed), held 10 down, 41 cycles, 0.49, 3.7 CPU min
-     - 245.7 mV (missed), 3.7 CPU min
+     - 290.5 mV (missed), held 00 down, 3 cycles, 0.38, 3.6 CPU min
+     - 545.0 mV (missed), held 10 down, 9 cycles, 0.09, 3.1 CPU min
+     - 303.9 mV (missed), held 10 up, 0 cycles, 0.93, 3.4 CPU min
    * - 11 down
-     - 308.1 mV, held 11 down, 4 cycles, 0.84, 2.1 CPU min
-     - 499.7 mV, held 11 down, 4 cycles, 0.63, 1.9 CPU min
-     - 47.6 mV (missed), held 01 up, 1 cycles, 0.07, 4.2 CPU min
+     - 295.6 mV, held 11 down, 4 cycles, 0.81, 2.3 CPU min
+     - 510.9 mV, held 11 down, 9 cycles, 0.78, 2.6 CPU min
+     - 266.8 mV (missed), held 01 down, 0 cycles, 0.11, 3.0 CPU min
    * - 01 up
-     - 235.2 mV (missed), held 01 up, 4 cycles, 0.14, 2.5 CPU min
-     - 474.3 mV, held 01 up, 2 cycles, 0.83, 2.0 CPU min
-     - 202.0 mV (missed), 2.1 CPU min
+     - 225.3 mV (missed), held 01 up, 3 cycles, 0.26, 2.7 CPU min
+     - 498.0 mV, held 01 up, 1 cycles, 0.77, 2.3 CPU min
+     - 202.0 mV (missed), held 00 up, 4 cycles, -0.03, 2.4 CPU min
    * - 01 down
-     - 307.8 mV (missed), held 01 down, 1 cycles, 0.55, 2.8 CPU min
-     - 568.4 mV (missed), held 10 down, 43 cycles, 0.36, 3.1 CPU min
-     - 195.9 mV (missed), held 01 down, 2 cycles, 0.15, 3.5 CPU min
+     - 284.8 mV, held 01 down, 0 cycles, 0.90, 3.3 CPU min
+     - 513.2 mV (missed), held 10 down, 4 cycles, 0.13, 3.3 CPU min
+     - 269.3 mV (missed), held 11 up, 0 cycles, 0.46, 4.1 CPU min
    * - 00 up
-     - 344.5 mV (missed), held 10 down, 119 cycles, 0.43, 4.3 CPU min
-     - 473.9 mV, held 00 up, 1 cycles, 0.87, 2.3 CPU min
-     - 299.7 mV, held 00 up, 1 cycles, 0.98, 2.4 CPU min
+     - 250.2 mV, held 00 up, 3 cycles, 0.80, 3.0 CPU min
+     - 554.2 mV, held 00 up, 0 cycles, 0.96, 2.5 CPU min
+     - 206.5 mV (missed), held 01 up, 0 cycles, 0.75, 2.8 CPU min
    * - 00 down
-     - 260.9 mV, held 00 down, 1 cycles, 0.74, 2.3 CPU min
-     - 502.7 mV, held 00 down, 2 cycles, 0.72, 1.9 CPU min
-     - 206.2 mV (missed), held 10 down, 0 cycles, 0.05, 2.1 CPU min
+     - 252.3 mV, held 00 down, 2 cycles, 0.76, 2.4 CPU min
+     - 498.9 mV (missed), held 00 down, 2 cycles, 0.53, 2.1 CPU min
+     - 237.6 mV, held 00 down, 1 cycles, 0.66, 2.8 CPU min
    * - Worst two
-     - 00_up, 10_up
-     - 10_down, 01_down
-     - 00_up, 10_down
+     - 11_down, 11_up
+     - 00_up, 11_up
+     - 11_up, 01_down
 
 .. sweep table end
 
