@@ -77,6 +77,15 @@ Run: make droop-sweep on commit 933f4da, extracted layout of ddr_vi_pair, ddr_vc
 
 .. sweep table end
 
+Every phase misses the 200 mV of the specification at tt and ss, and all but 01 up at ff, which
+is the reason that the droop row stays open. The drawn rings rest at about 100 MHz at tt, 66 MHz
+at ss and 118 MHz at ff instead of near 150 MHz (see loop-light-load), so the beat crosses a
+state more slowly and each cycle of latency is longer. The placement held 10 of the 24 phases
+(6 at tt, 3 at ss, 1 at ff). The beat at ff keeps turning on its own at rest (a median of about 6 MHz over the placing stops, up to 14 MHz), and a pulse
+on VREF that kicks it against that motion into an up state seldom lands, so the ff column mostly
+gives the droop at the phase where the beat stood when time ran out. Each missed run still names
+the state and position that the controller held at the step.
+
 Earlier sweeps
 --------------
 
