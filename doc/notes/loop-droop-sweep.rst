@@ -76,3 +76,24 @@ Run: make droop-sweep on commit 13a3e66, extracted layout of ddr_vi_pair, ddr_vc
      - 11_up, 01_up
 
 .. sweep table end
+
+Every phase misses the 200 mV of the specification at ss, five of eight at tt and three at ff,
+so the droop row stays open. The drawn rings rest at 138 MHz at tt and 95 MHz at ss, against the
+150 MHz of the plan (see layout-vco-extracted-speed), so the beat crosses a state more slowly and
+each cycle of latency is longer, and the sense lag of the drawn V-I pair adds to it (see
+layout-extracted-sense-lag). The placement held 7 of 8 phases at tt and ss and 2 at ff, where
+the beat keeps turning on its own at rest and a pulse against that motion seldom lands. A missed
+run still names the state and position that the controller held at the step.
+
+Earlier sweeps
+--------------
+
+Three earlier sweeps (commits fb303e4, 6241e31 and 933f4da) ran on the first drawing of the ring
+pair, in which the two rings pulled each other into lock (see layout-vco-ring-coupling). They
+gave 225 to 318 mV at tt, 437 to 568 mV at ss and 202 to 304 mV at ff, and are not comparable
+with the table above. They showed three faults of the bench, each mended before this sweep and
+covered by a test in tests/measure: a placing pulse against a fast-turning beat ran on for
+700 ns, so the droop stop ended a run 60 ns into the ramp; a beat that had slowed to rest was
+still treated as turning; and a step started out of time could begin before the stop (one run
+read 766.9 mV).
+
