@@ -77,11 +77,11 @@ Run: make droop-sweep on commit 13a3e66, extracted layout of ddr_vi_pair, ddr_vc
 
 .. sweep table end
 
-Every phase misses the 200 mV of the specification at ss, five of eight at tt and three at ff,
+Every phase misses the 200 mV of the specification at ss, six of eight at tt and three at ff,
 so the droop row stays open. The drawn rings rest at 138 MHz at tt and 95 MHz at ss, against the
 150 MHz of the plan (see layout-vco-extracted-speed), so the beat crosses a state more slowly and
 each cycle of latency is longer, and the sense lag of the drawn V-I pair adds to it (see
-layout-extracted-sense-lag). The placement held 7 of 8 phases at tt and ss and 2 at ff, where
+layout-extracted-sense-lag). The placement held 7 of 8 phases at tt, all 8 at ss and 2 at ff, where
 the beat keeps turning on its own at rest and a pulse against that motion seldom lands. A missed
 run still names the state and position that the controller held at the step.
 
