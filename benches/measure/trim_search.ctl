@@ -27,7 +27,7 @@ let best = 0
 let index = 0
 let run = 0
 let step = 0
-set stop_time = 200n
+set stop_time = 250n
 
 * Run each point, frequencies over ten cycles
 while step lt 8
@@ -103,12 +103,13 @@ while step lt 8
   end
 
 * Then run the best codes with VOUT at 0 V, at VIN and 200 mV above VREF,
-* longer for the slow ring
+* longer for the slow ring; the runs last long enough for ten cycles of a ring down to 72 MHz
+* in the search and 44 MHz after it, since a slow mismatch sample of the drawn pair rests near 110 MHz
   if step eq 4
     let code_ref = codes_ref[best]
     let code_out = codes_out[best]
     let level = 0
-    set stop_time = 260n
+    set stop_time = 340n
   end
   if step eq 5
     let top = 1
