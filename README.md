@@ -2,17 +2,100 @@
 
 demi-droop is a digital LDO hard macro on SKY130. It regulates VOUT at 1.40 V from a VIN of 1.62 to
 1.98 V, for loads up to 8 mA from -40 to 85 C, with 200 pF of MIM capacitance on chip. It feeds the
-power-gated voltage island of a processor core.
+power-gated voltage island of a processor core, and it comes as schematics, two drawn sense blocks,
+synthesisable controller RTL and the benches that sign it off.
 
 The loop measures its error in time. VREF and VOUT are each divided to 0.8 V and converted to a
-current that starves a five-stage ring oscillator, so both rings rest near 150 MHz. The REF ring's
-clock samples two taps of the OUT ring, 72 degrees apart, in two transistor flip-flops. The direction
-in which their outputs step through four states gives the sign of VREF - VOUT, and the time between
-steps gives its size. A controller on the REF clock turns this into a step on a 128-unit PMOS switch
-array, with a step that grows as the beat period shrinks. The design follows the beat-frequency
-quantizer of Kundu et al., "A Fully Integrated Digital LDO With Built-In Adaptive Sampling and Active
-Voltage Positioning Using a Beat-Frequency Quantizer" (IEEE Journal of Solid-State Circuits, 2018),
-Sections III to V.
+current that starves a five-stage ring oscillator. The REF ring's clock samples two taps of the OUT
+ring, 72 degrees apart, in two transistor flip-flops. The direction in which their outputs step
+through four states gives the sign of VREF - VOUT, and the time between steps gives its size. A
+controller on the REF clock turns this into a step on a 128-unit PMOS switch array. The design
+follows the beat-frequency quantizer of Kundu et al., "A Fully Integrated Digital LDO With Built-In
+Adaptive Sampling and Active Voltage Positioning Using a Beat-Frequency Quantizer" (IEEE Journal of
+Solid-State Circuits, 2018), Sections III to V.
+
+```
+ vref -1k- [divider] - [V-I] --i_ref--+--> [ring REF] --CK_REF-----------+--> controller clock
+                                      | floor, ceiling                    |
+ vout -+-- [divider] - [V-I] --i_out--+--> [ring OUT] --tap 0, tap 2----> [DFF A][DFF B] --A,B--> controller
+       |                                                                                          |
+       +--- 200 pF MIM --- load                      vin -- [128-unit PMOS array + drivers] <-- 12 enables
+```
+
+| Block | Cell | Source |
+|---|---|---|
+| Divider pair | ddr_divider_pair | xschem schematic |
+| V-I converter pair with floor and ceiling clamp | ddr_vi_pair | xschem schematic, drawn in layout/ddr_vi_pair.tcl |
+| Ring pair with trim | ddr_vco_pair | xschem schematic, drawn in layout/ddr_vco_pair.tcl |
+| Beat samplers | ddr_dff | xschem schematic |
+| Switch array and drivers | ddr_array | xschem schematic |
+| Output capacitor | ddr_cout | xschem schematic |
+| Controller | ddr_ctrl | rtl/ddr_ctrl.sv, run in ngspice through d_cosim |
+
+## Results
+
+Every figure below is from `signoff run signoff/demi_droop.toml` on commit 25eafe4, with the
+extracted layout of ddr_vi_pair and ddr_vco_pair and the other leaf cells from their schematics,
+at tt (1.80 V, 27 C), ss (1.62 V, -40 C) and ff (1.98 V, 85 C). Each figure is the worst over the
+corners that its row names. The rows of the OpenROAD flow are not built yet, and the open items
+with their reasons are in `signoff/pending`. The trim search window has been lengthened since
+that run, so the vcopair rows have no figure in it.
+
+| Row | Figure | Status |
+|---|---|---|
+| regulation_tt | 1.390404 V (at least 1.355, at most 1.445) at tt | met |
+| vout_mean_5ma | 1.389279 V (at least 1.355, at most 1.445) at ff; 3 values from 1.3893 to 1.3914 | met |
+| ripple_5ma | 0.01258094 V (at most 0.025) at tt; 3 values from 0.0063096 to 0.012581 | met |
+| droop | 0.273673 V (at most 0.2) at ss; 3 values from 0.21113 to 0.27367, 3 outside | missed |
+| settle | 0.554476 us (at most 4) at ss; 3 values from 0.50483 to 0.55448 | met |
+| release_settle | 4.99588 us (at most 4) at ff; 3 values from 0.7439 to 4.9959, 1 outside | missed |
+| wake | 0.791999 us (at most 5) at ff; 3 values from 0.25134 to 0.792 | met |
+| pd_current | 1.36882 uA (at most 10) at ff | met |
+| quiescent_1ma | 322.631 uA (at most 350) at tt | met |
+| vco_offset_trimmed | 1 of 20 runs gave no value: at tt sample 3, ngspice: Error: ring frequency: figures found 10 of 11; see build/signoff/demi_droop/spec/vcopair/tt_sample_3/run.log | no value |
+| ctrl_failures | 0 (at most 0) at tt | met |
+| ctrl_checks | 320232 (at least 1) at tt | met |
+| ctrl_reset_unknowns | 0 (at most 0) at tt | met |
+| dff_resolve | 0.73661 ns (at most 1) at ss; 3 values from 0.35117 to 0.73661 | met |
+| unit_r | 2.77533 kohm (at most 2.9) at ss temp=-40; 6 values from 1.9556 to 2.7753 | met |
+| array_gate_edge | 0.24533 ns (at most 0.5) at ss; 3 values from 0.1612 to 0.24533 | met |
+| array_pd_leak | 0.589616 uA (at most 3) at ff | met |
+| kvco | 230.425 MHz/V (at least 250) at ss temp=85; 6 values from 230.43 to 417.9, 1 outside | missed |
+| fout_floor | 0.692895 (at least 0.55) at ff; 3 values from 0.6929 to 0.7395 | met |
+| fout_ceiling | 1.22251 (at most 1.45) at ff; 3 values from 1.1736 to 1.2225 | met |
+| tap0_duty | 49.2654 % (at least 47, at most 53) at tt; 3 values from 49.265 to 49.495 | met |
+| tap2_duty | 52.0206 % (at least 47, at most 53) at ff; 3 values from 49.191 to 52.021 | met |
+| fout_floor_trimmed | 1 of 20 runs gave no value: at tt sample 3, ngspice: Error: ring frequency: figures found 10 of 11; see build/signoff/demi_droop/spec/vcopair/tt_sample_3/run.log | no value |
+| fout_ceiling_trimmed | 1 of 20 runs gave no value: at tt sample 3, ngspice: Error: ring frequency: figures found 10 of 11; see build/signoff/demi_droop/spec/vcopair/tt_sample_3/run.log | no value |
+| fout_high_trimmed | 1 of 20 runs gave no value: at tt sample 3, ngspice: Error: ring frequency: figures found 10 of 11; see build/signoff/demi_droop/spec/vcopair/tt_sample_3/run.log | no value |
+| trim_inside | 1 of 20 runs gave no value: at tt sample 3, ngspice: Error: ring frequency: figures found 10 of 11; see build/signoff/demi_droop/spec/vcopair/tt_sample_3/run.log | no value |
+| ring_mismatch | 1 of 20 runs gave no value: at tt sample 3, ngspice: Error: ring frequency: figures found 10 of 11; see build/signoff/demi_droop/spec/vcopair/tt_sample_3/run.log | no value |
+| sense_lag | 58.9679 ns (at most 20) at ff; 3 values from 40.277 to 58.968, 3 outside | missed |
+| droop_loaded_wake | 0.117611 V (at most 0.2) at ss | met |
+| release_overshoot | 0.202086 V (at most 0.2) at ss; 3 values from 0.11163 to 0.20209, 1 outside | missed |
+| lightload_mean | 1.38218 V (at least 1.355, at most 1.445) at ff; 6 values from 1.3822 to 1.3889 | met |
+| lightload_ripple | 0.02272532 V (at most 0.025) at ff; 6 values from 0.0079605 to 0.022725 | met |
+| wake_from_vin | 5.98 us (at most 5) at ff | missed |
+| startup_time | 19.7585 ns (at most 50) at ff; 3 values from 17.153 to 19.759 | met |
+| model_droop_error_tt | 0.14649 (at most 0.2) | met |
+| model_droop_error_ss | 0.25656 (at most 0.2) | missed |
+| model_droop_error_ff | 0.01164 (at most 0.2) | met |
+
+## Running it
+
+Run the main job, the 1 to 8 mA load step at typical on the extracted sense core, from the
+repository's root:
+
+    make sim
+
+It builds the netlists, the layouts and the controller, runs `loadstep` at tt and prints its
+figures (droop and settling time) and the rows they meet or miss. Run the whole check with:
+
+    make check
+
+It runs the project's own tests and then `signoff run` on each configuration in `signoff/`. A
+configuration is signed off only when its last line reads SIGNOFF PASS. While items stand in
+`signoff/pending`, the macro's configuration ends with SIGNOFF OPEN.
 
 ## Pins
 
@@ -28,27 +111,47 @@ Sections III to V.
 
 ## How the loop works
 
-Each CCO current is the converter's current clamped between about 0.6 and 1.4 of the rest current,
-so f_OUT stays within 0.56 to 1.42 of f_REF for any VOUT and the sampled beat can't alias. The taps
-split a beat into four states of 0.2, 0.3, 0.2 and 0.3 of a period. At each change of state the
-controller estimates the beat period P from the gap since the last change and the width of the
-state just left. It steps the accumulator by the present code times g(P), where g is G_MAX up to
-P_KNEE cycles and falls as 1/P^2 beyond, and adds a proportional term of KP x w / gap units that
-decays while the gap grows. Beyond a beat period of 64 cycles the loop holds. A change against the
-last direction takes no step, and a change of both bits counts as two quarters in the last
-direction. The fraction of the code drives one dither unit through a first-order sigma-delta.
+Each ring current is the converter's current clamped between about 0.7 and 1.2 of the rest
+current, so f_OUT stays within about 0.69 to 1.22 of f_REF for any VOUT at every corner and the
+sampled beat can't alias. The taps split a beat into four states of 0.2, 0.3, 0.2 and 0.3 of a
+period. At each change of state the controller estimates the beat period P from the gap since
+the last change and the width of the state just left. It steps the accumulator by the present
+code times g(P), where g is G_MAX up to P_KNEE cycles and falls as 1/P^2 beyond, and adds a
+proportional term of KP x w / gap units, scaled by the code up to 4 units, that decays while the
+gap grows. Beyond a beat period of 64 cycles the loop holds. A change against the last direction
+takes no step, and a change of both bits counts as two quarters in the last direction. Soft start
+holds every step to one unit after a wake until the first reversal or the first timeout. The
+fraction of the code drives one dither unit through a first-order sigma-delta.
 
 | Parameter | Value | Set in |
 |---|---|---|
 | G_MAX | 64 (1/16 of the code per quarter) | rtl/ddr_ctrl.sv |
 | P_KNEE | 6 cycles | rtl/ddr_ctrl.sv |
-| KP | 2048 (8 unit-cycles) | rtl/ddr_ctrl.sv |
+| KP | 4096 (16 unit-cycles), scaled by min(code, 4)/4 | rtl/ddr_ctrl.sv |
+| Code floor in the step and p products | 1 unit | rtl/ddr_ctrl.sv |
 | Deadband | beat period above 64 cycles | rtl/ddr_ctrl.sv |
 | Trim codes | held at the code found at tt, 27 C | spice/ddr_trim.spice |
 
 The step law and the proportional term were tuned on the real-number loop model
-(model/ddr_loop_model.sv) and checked on transistors. Why the proportional term is there is told
-in doc/notes/loop-light-load-limit-cycle.rst.
+(model/ddr_loop_model.sv) and checked on transistors (doc/notes/loop-droop-levers.rst).
+
+## Layout
+
+The two blocks whose matching sets the offset are drawn, each by one Magic Tcl script that places
+the kit's devices and wires them. Every loop and block bench of `signoff/demi_droop.toml`
+simulates their extracted netlists, and the other leaf cells from their schematics.
+
+| Cell | Matching | Size |
+|---|---|---|
+| ddr_vi_pair | converters as a common-centroid quad with end dummies, degeneration resistors interdigitated, REF and OUT mirror units interleaved | 65 x 61 um |
+| ddr_vco_pair | REF stage k beside OUT stage k, starve devices of both rings common-centroid, each ring's trim bank common-centroid on its own side of a grounded split, dummy ring | 57 x 200 um |
+
+![ddr_vi_pair](doc/ddr_vi_pair_layout.png)
+![ddr_vco_pair](doc/ddr_vco_pair_layout.png)
+
+Each drawn block has its own configuration of kind analog (`signoff/ddr_vi_pair.toml`,
+`signoff/ddr_vco_pair.toml`) with DRC, LVS and one row on the block alone at three corners. What
+the first drawings taught is in doc/notes/layout-*.rst.
 
 ## Layout of the repository
 
