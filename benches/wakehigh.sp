@@ -15,7 +15,7 @@ iload vout 0 pwl(0 0 {pd_release} 0 {pd_release+10n} 2m)
 .control
 save vout
 
-* Set the trim codes of the worst skew in the mismatch run, OUT ring fastest
+* Set the widest trim skew that the trim_inside row allows, OUT ring fastest
 alterparam trim_ref_code = 13
 alterparam trim_out_code = 3
 reset

@@ -29,3 +29,10 @@ in ``tests/measure/blocks/`` run it on an ideal ring pair whose frequencies foll
 and VOUT by a known law: the nearest code first and last, both ends of both ranges, and a ring
 that stops, a trim that moves nothing, or a ring deaf to VOUT, each of which must stop ngspice with
 an error.
+
+On the drawn ring pair one mismatch sample rested near 110 MHz at tt, and the search runs,
+which count ten cycles between 110 and 200 ns, found only ten rising edges, so the whole
+``vcopair`` run had no figure (``signoff run signoff/demi_droop.toml`` on commit 25eafe4). The
+search runs now last 250 ns and the runs with the found codes 340 ns, enough for rings down to
+72 and 44 MHz. With them, ``signoff sim signoff/demi_droop.toml vcopair --corner tt`` on commit
+1c03c46 gave a value for all 20 samples.

@@ -28,3 +28,9 @@ The KVCO row at ss and 85 C stays open at 231 MHz/V. Wider starve devices raise 
 proportion, but the 25 % that the row needs would add about 35 uA to a quiescent current that
 has no margin left. A shorter column for the ring pair, which would cut the wiring on the stage
 nodes, is the way that costs no current.
+
+The same runs printed a duty cycle of 53.4 % for tap 2 at ff, against the 47 to 53 % of its row,
+while tap 0 stayed near 49.5 %. The first inverter of the node 2 buffers (both rings) went from
+0.84 to 1.2 um of PMOS width, so it cuts a little above mid-rail, and ``ccorange`` then printed
+50.6 % at tt and 52.0 % at ff.
+

@@ -144,7 +144,7 @@ simulates their extracted netlists, and the other leaf cells from their schemati
 | Cell | Matching | Size |
 |---|---|---|
 | ddr_vi_pair | converters as a common-centroid quad with end dummies, degeneration resistors interdigitated, REF and OUT mirror units interleaved | 65 x 61 um |
-| ddr_vco_pair | REF stage k beside OUT stage k, starve devices of both rings common-centroid, each ring's trim bank common-centroid on its own side of a grounded split, dummy ring | 57 x 200 um |
+| ddr_vco_pair | REF stage k beside OUT stage k, starve devices of both rings common-centroid, each ring's trim bank common-centroid on its own side of a grounded split, dummy ring | 57 x 197 um |
 
 ![ddr_vi_pair](doc/ddr_vi_pair_layout.png)
 ![ddr_vco_pair](doc/ddr_vco_pair_layout.png)
