@@ -237,3 +237,24 @@ without simulation.
      - Scale the proportional term by the code, with a code floor of 1, and hold the mean and
        ripple after a release to 0.1 mA at every corner.
      - ``lightload`` at every corner
+
+Results of the covering runs
+----------------------------
+
+The figures below are from ``.ci/run`` on a clean clone of commit bbf79da, on the extracted
+layout of ddr_vi_pair and ddr_vco_pair, and the README's table lists every row of that run.
+
+- Finding 11: vco_offset_trimmed is met (6.5 mV worst of 20 samples against 15 mV), but
+  ring_mismatch misses at 8.5 % one sigma against 2 %, trim_inside at 0 against 2, and
+  sense_lag at 40 to 59 ns against 20 ns. All three stand in ``signoff/pending``.
+- Findings 12 and 25 to 27, the loaded wake and light load: droop_loaded_wake is met at ss
+  (118 mV), and lightload_mean and lightload_ripple are met at every corner (23 mV worst
+  ripple). wake_from_vin misses at ff (5.98 us against 5 us), because the loop settles 46 mV
+  low with a trim skew that no mismatch cancels in the nominal deck.
+- Findings 14, 17 and 26, the rest phase: the sweep of doc/notes/loop-droop-sweep.rst named
+  the worst phases, and the droop row misses at 274 mV at ss, 217 mV at tt and 211 mV at ff.
+- Findings 15 and 22: both drawn blocks pass DRC and LVS, and LVS catches the open trim unit.
+- Finding 23: fout_floor, fout_ceiling, the tap duty rows and the trimmed ratios are met, and
+  the worst trimmed sample clamps at 0.68 and 1.37.
+- Finding 24: ``make measure-test`` and ``make block-measure-test`` pass in the same run.
+- Findings 13, 18, 19 and 21 and the model row of finding 24 wait for the flow.

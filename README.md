@@ -34,12 +34,12 @@ Solid-State Circuits, 2018), Sections III to V.
 
 ## Results
 
-Every figure below is from `signoff run signoff/demi_droop.toml` on commit 25eafe4, with the
-extracted layout of ddr_vi_pair and ddr_vco_pair and the other leaf cells from their schematics,
-at tt (1.80 V, 27 C), ss (1.62 V, -40 C) and ff (1.98 V, 85 C). Each figure is the worst over the
-corners that its row names. The rows of the OpenROAD flow are not built yet, and the open items
-with their reasons are in `signoff/pending`. The trim search window has been lengthened since
-that run, so the vcopair rows have no figure in it.
+Every figure below is from `.ci/run` on a clean clone of commit bbf79da (its `signoff run
+signoff/demi_droop.toml`, 39 minutes in all), with the extracted layout of ddr_vi_pair
+and ddr_vco_pair and the other leaf cells from their schematics, at tt (1.80 V, 27 C), ss
+(1.62 V, -40 C) and ff (1.98 V, 85 C). Each figure is the worst over the corners that its row
+names. The rows of the OpenROAD flow are not built yet, and the open items with their reasons
+are in `signoff/pending`.
 
 | Row | Figure | Status |
 |---|---|---|
@@ -52,7 +52,7 @@ that run, so the vcopair rows have no figure in it.
 | wake | 0.791999 us (at most 5) at ff; 3 values from 0.25134 to 0.792 | met |
 | pd_current | 1.36882 uA (at most 10) at ff | met |
 | quiescent_1ma | 322.631 uA (at most 350) at tt | met |
-| vco_offset_trimmed | 1 of 20 runs gave no value: at tt sample 3, ngspice: Error: ring frequency: figures found 10 of 11; see build/signoff/demi_droop/spec/vcopair/tt_sample_3/run.log | no value |
+| vco_offset_trimmed | 6.52146 mV (at most 15) at tt sample 18; 20 values from 0.0060159 to 6.5215 | met |
 | ctrl_failures | 0 (at most 0) at tt | met |
 | ctrl_checks | 320232 (at least 1) at tt | met |
 | ctrl_reset_unknowns | 0 (at most 0) at tt | met |
@@ -65,11 +65,11 @@ that run, so the vcopair rows have no figure in it.
 | fout_ceiling | 1.22251 (at most 1.45) at ff; 3 values from 1.1736 to 1.2225 | met |
 | tap0_duty | 49.2654 % (at least 47, at most 53) at tt; 3 values from 49.265 to 49.495 | met |
 | tap2_duty | 52.0206 % (at least 47, at most 53) at ff; 3 values from 49.191 to 52.021 | met |
-| fout_floor_trimmed | 1 of 20 runs gave no value: at tt sample 3, ngspice: Error: ring frequency: figures found 10 of 11; see build/signoff/demi_droop/spec/vcopair/tt_sample_3/run.log | no value |
-| fout_ceiling_trimmed | 1 of 20 runs gave no value: at tt sample 3, ngspice: Error: ring frequency: figures found 10 of 11; see build/signoff/demi_droop/spec/vcopair/tt_sample_3/run.log | no value |
-| fout_high_trimmed | 1 of 20 runs gave no value: at tt sample 3, ngspice: Error: ring frequency: figures found 10 of 11; see build/signoff/demi_droop/spec/vcopair/tt_sample_3/run.log | no value |
-| trim_inside | 1 of 20 runs gave no value: at tt sample 3, ngspice: Error: ring frequency: figures found 10 of 11; see build/signoff/demi_droop/spec/vcopair/tt_sample_3/run.log | no value |
-| ring_mismatch | 1 of 20 runs gave no value: at tt sample 3, ngspice: Error: ring frequency: figures found 10 of 11; see build/signoff/demi_droop/spec/vcopair/tt_sample_3/run.log | no value |
+| fout_floor_trimmed | 0.678033 (at least 0.55) at tt sample 3; 20 values from 0.67803 to 0.79704 | met |
+| fout_ceiling_trimmed | 1.36835 (at most 1.45) at tt sample 13; 20 values from 1.0601 to 1.3683 | met |
+| fout_high_trimmed | 1.05583 (at least 1.05) at tt sample 12; 20 values from 1.0558 to 1.3467 | met |
+| trim_inside | 0 (at least 2) at tt sample 6; 20 values from 0 to 7, 1 outside | missed |
+| ring_mismatch | 8.524011 % (at most 2) at tt, sigma of 20 samples | missed |
 | sense_lag | 58.9679 ns (at most 20) at ff; 3 values from 40.277 to 58.968, 3 outside | missed |
 | droop_loaded_wake | 0.117611 V (at most 0.2) at ss | met |
 | release_overshoot | 0.202086 V (at most 0.2) at ss; 3 values from 0.11163 to 0.20209, 1 outside | missed |
