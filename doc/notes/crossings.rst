@@ -32,8 +32,8 @@ its deck and log in build/crossings/BENCH.CROSSING/, and its figures go to
 build/crossings/BENCH.CROSSING.figures. The target fails when a run fails or prints no figures.
 You can run a subset with ``make crossings CROSSING_BENCHES="senselag"``. The configuration has
 no rows, so the figures are compared with the limits of the sign-off configuration by hand, as in
-the table below. Every cell is simulated from its schematic netlist, ``ddr_vi_pair`` included,
-with nominal devices (no mismatch sample).
+the table below. ``ddr_vi_pair`` and ``ddr_vco_pair`` are simulated from their extracted layouts,
+as in CI, and the other cells from their schematics, with nominal devices (no mismatch sample).
 
 Results
 -------
@@ -41,23 +41,19 @@ Results
 +----------+---------------------+----------------+--------------+-------------------+--------------------+--------------------+----------+
 | Bench    | Figure              | slow_cold_high | fast_hot_low | slow_low_passives | fast_high_passives | Limit              | Met      |
 +==========+=====================+================+==============+===================+====================+====================+==========+
-| ccorange | kvco_mhz_per_v      | 374            | 440          | 414               | 352                | at least 250 MHz/V | yes      |
+| ccorange | kvco_mhz_per_v      | 308            | 311          | 290               | 313                | at least 250 MHz/V | yes      |
 +----------+---------------------+----------------+--------------+-------------------+--------------------+--------------------+----------+
-| ccorange | fmin_ratio          | 0.716          | 0.728        | 0.736             | 0.682              | at least 0.55      | yes      |
+| ccorange | fmin_ratio          | 0.721          | 0.740        | 0.744             | 0.689              | at least 0.55      | yes      |
 +----------+---------------------+----------------+--------------+-------------------+--------------------+--------------------+----------+
-| ccorange | fmax_ratio          | 1.215          | 1.168        | 1.170             | 1.229              | at most 1.45       | yes      |
+| ccorange | fmax_ratio          | 1.218          | 1.160        | 1.169             | 1.227              | at most 1.45       | yes      |
 +----------+---------------------+----------------+--------------+-------------------+--------------------+--------------------+----------+
-| ccorange | tap0_duty_pct       | 49.9           | 50.7         | 48.2              | 50.9               | 47 to 53 %         | yes      |
+| ccorange | tap0_duty_pct       | 49.7           | 49.8         | 49.4              | 49.2               | 47 to 53 %         | yes      |
 +----------+---------------------+----------------+--------------+-------------------+--------------------+--------------------+----------+
-| ccorange | tap2_duty_pct       | 49.9           | 51.2         | 49.0              | 52.7               | 47 to 53 %         | yes      |
+| ccorange | tap2_duty_pct       | 49.9           | 51.3         | 48.9              | 52.1               | 47 to 53 %         | yes      |
 +----------+---------------------+----------------+--------------+-------------------+--------------------+--------------------+----------+
-| ccorange | f0_mhz              | 125            | 235          | 148               | 163                | reported           | reported |
+| ccorange | f0_mhz              | 106            | 172          | 105               | 142                | reported           | reported |
 +----------+---------------------+----------------+--------------+-------------------+--------------------+--------------------+----------+
-| senselag | lag_ns              | 17.7           | 19.0         | 25.3              | 13.9               | at most 20 ns      | no       |
-+----------+---------------------+----------------+--------------+-------------------+--------------------+--------------------+----------+
-| senselag | lag_ns (119 fF)     | 13.2           | 13.0         | 17.0              | 10.7               | at most 20 ns      | yes      |
-+----------+---------------------+----------------+--------------+-------------------+--------------------+--------------------+----------+
-| senselag | lag_small_ns        | 14.2           | 15.7         | 17.0              | 12.3               | reported           | reported |
+| senselag | lag_ns              | 51.3           | 70.9         | 55.5              | 41.4               | at most 20 ns      | no       |
 +----------+---------------------+----------------+--------------+-------------------+--------------------+--------------------+----------+
 | dff      | resolve_ns          | 0.45           | 0.47         | 0.74              | 0.35               | at most 1.0 ns     | yes      |
 +----------+---------------------+----------------+--------------+-------------------+--------------------+--------------------+----------+
@@ -71,63 +67,51 @@ Results
 +----------+---------------------+----------------+--------------+-------------------+--------------------+--------------------+----------+
 | unitres  | cout_pf             | 224            | 177          | 177               | 224                | reported           | reported |
 +----------+---------------------+----------------+--------------+-------------------+--------------------+--------------------+----------+
-| vipair   | offset_pct          | 0.04           | 0.14         | 0.04              | 0.19               | at most 1.25 %     | yes      |
+| vipair   | offset_pct          | 0.04           | 0.13         | 0.04              | 0.19               | at most 1.25 %     | yes      |
 +----------+---------------------+----------------+--------------+-------------------+--------------------+--------------------+----------+
 | vipair   | floor_ratio         | 0.704          | 0.706        | 0.704             | 0.705              | reported           | reported |
 +----------+---------------------+----------------+--------------+-------------------+--------------------+--------------------+----------+
-| vipair   | ceiling_ratio       | 1.235          | 1.201        | 1.205             | 1.218              | reported           | reported |
+| vipair   | ceiling_ratio       | 1.236          | 1.201        | 1.205             | 1.218              | reported           | reported |
 +----------+---------------------+----------------+--------------+-------------------+--------------------+--------------------+----------+
-| vcopair  | offset_trimmed_mv   | 0.42           | 0.62         | 0.07              | 0.64               | at most 15 mV      | yes      |
+| vcopair  | offset_trimmed_mv   | 1.48           | 0.56         | 1.70              | 0.62               | at most 15 mV      | yes      |
 +----------+---------------------+----------------+--------------+-------------------+--------------------+--------------------+----------+
-| vcopair  | fmin_ratio_trimmed  | 0.714          | 0.727        | 0.736             | 0.681              | at least 0.55      | yes      |
+| vcopair  | fmin_ratio_trimmed  | 0.722          | 0.727        | 0.744             | 0.686              | at least 0.55      | yes      |
 +----------+---------------------+----------------+--------------+-------------------+--------------------+--------------------+----------+
-| vcopair  | fmax_ratio_trimmed  | 1.217          | 1.167        | 1.171             | 1.234              | at most 1.45       | yes      |
+| vcopair  | fmax_ratio_trimmed  | 1.223          | 1.146        | 1.173             | 1.236              | at most 1.45       | yes      |
 +----------+---------------------+----------------+--------------+-------------------+--------------------+--------------------+----------+
-| vcopair  | fhigh_ratio_trimmed | 1.196          | 1.167        | 1.171             | 1.220              | at least 1.05      | yes      |
+| vcopair  | fhigh_ratio_trimmed | 1.194          | 1.145        | 1.172             | 1.222              | at least 1.05      | yes      |
 +----------+---------------------+----------------+--------------+-------------------+--------------------+--------------------+----------+
-| vcopair  | trim_inside         | 7              | 7            | 7                 | 7                  | at least 2         | yes      |
+| vcopair  | trim_inside         | 7              | 6            | 7                 | 7                  | at least 2         | yes      |
 +----------+---------------------+----------------+--------------+-------------------+--------------------+--------------------+----------+
-| vcopair  | untrimmed_error_pct | -0.13          | 0.11         | 0.02              | 0.15               | reported           | reported |
+| vcopair  | untrimmed_error_pct | 0.42           | 0.20         | 0.45              | 0.15               | reported           | reported |
 +----------+---------------------+----------------+--------------+-------------------+--------------------+--------------------+----------+
 
-Every figure except the row marked 119 fF comes from ``make crossings`` on the schematics of
-commit 0d4a487. The ccorange, senselag, dff and unitres runs were made by the target as it stood
-at commit 510c601, whose circuits are the same. The pd_leak_ua row holds at the fast corner only in CI, and is given here
-at every crossing. The vcopair rows are taken at the nominal sample with its own trim search, so
-ring_mismatch, which is a sigma over samples, is not judged, and untrimmed_error_pct is the
-systematic part alone.
+Every figure comes from ``make crossings`` on commit 7416d80, with the extracted layouts of
+``ddr_vi_pair`` and ``ddr_vco_pair``. The pd_leak_ua row holds at the fast corner only in CI,
+and is given here at every crossing. The vcopair rows are taken at the nominal sample with its own
+trim search, so ring_mismatch, which is a sigma over samples, is not judged, and
+untrimmed_error_pct is the systematic part alone.
 
-Failure at slow_low_passives
-----------------------------
+Failure of the sense lag
+------------------------
 
-senselag misses the 20 ns of the sense_lag row at slow_low_passives (25.3 ns), on the step from
-1.25 back to 1.40 V. Two causes add up there. The divider's compensation is about 7 % short at
-the low MIM corner, which costs about 4 ns, and the floor recovery of ``ddr_vi_pair`` is slower
-with low resistors than at ss. The note "Divider compensation short at the low MIM corner" gives the runs.
+senselag misses the 20 ns of the sense_lag row at every crossing (41 to 71 ns), as it misses at
+tt, ss and ff in CI (40 to 59 ns). The wiring of the drawn blocks loads floor_out and the ring
+bias nets, and the notes "Sense lag of the extracted V-I pair" and "Extracted sense lag" give the
+runs and the attempts. The worst crossing is fast_hot_low (70.9 ns), where the rings run fastest
+(172 MHz) and the low supply leaves the converter mirrors the least headroom. The row stays open
+in ``signoff/pending`` under sense_lag, and no crossing adds a failure that CI does not see.
 
-A divider capacitor of 119 fF in place of 87 fF (commit 8491dcc) met the row at every crossing,
-as the row marked 119 fF shows. Those figures come from ``signoff sim benches/crossings.toml
-senselag --corner CROSSING``, the command that ``make crossings`` runs. With that capacitor the
-ccorange and vcopair figures at the crossings moved by less than 0.01 in every ratio and 2 % in
-KVCO. The change is not kept, because at ff it raised the 5 mA ripple from 7.0 to 17.6 mV and
-took the release settling over its 4 us row (4.06 us against 3.96 us), so this crossing stays
-unmended. A capacitor of 109 fF gave 19.5 ns at this crossing and kept the ripple at ff at
-7.0 mV, but its other CI figures have not been run.
+Before the layouts were drawn, the same target on the schematics of commit 0d4a487 met every row
+but senselag at slow_low_passives (25.3 ns), where the divider's compensation is about 7 % short
+at the low MIM corner (note "Divider compensation short at the low MIM corner").
+
+Every other row holds at every crossing. KVCO stays at 290 MHz/V or more, since the crossings do
+not pair slow transistors with 85 C, which is where CI's kvco row misses (230 MHz/V at ss).
 
 Not run
 -------
 
 - The mismatch run of vcopair (20 samples) at the crossings. Each crossing ran the nominal sample
   alone.
-- The extracted ``ddr_vi_pair``. The crossings use its schematic, while CI simulates its layout,
-  on which ``senselag`` misses the sense_lag row at tt, ss and ff as well (see "Sense lag of the
-  extracted V-I pair").
 - The loop benches (regulate, loadstep, release, wake, psrr, pdcurrent, quiescent) and the model.
-- The ring pair as redrawn after commit 510c601 (split trim banks, no node capacitors, fewer
-  buffers). Every figure above comes from the ``ddr_vco_pair`` schematic of that commit. On the
-  present schematics, ``make crossings CROSSING_BENCHES=senselag`` at commit fa7daf0 printed
-  14.7, 23.7 and 12.4 ns at slow_cold_high, slow_low_passives and fast_high_passives, and failed
-  at fast_hot_low. The redrawn ring schematic has no node capacitors, since its layout carries
-  that load, so there its REF ring ran at 418 MHz (ccorange) and the bench's count of 400 edges
-  ended before its last step. benches/crossings.toml now carries the layout keys of both drawn
-  blocks, as CI does, and the table above has not been rerun with them.
