@@ -97,7 +97,7 @@ Failure of the sense lag
 
 senselag misses the 20 ns of the sense_lag row at every crossing (41 to 71 ns), as it misses at
 tt, ss and ff in CI (40 to 59 ns). The wiring of the drawn blocks loads floor_out and the ring
-bias nets, and the notes "Sense lag of the extracted V-I pair" and "Extracted sense lag" give the
+bias nets, and the notes "Sense lag of the extracted V-I pair" and "Sense lag of the extracted core" give the
 runs and the attempts. The worst crossing is fast_hot_low (70.9 ns), where the rings run fastest
 (172 MHz) and the low supply leaves the converter mirrors the least headroom. The row stays open
 in ``signoff/pending`` under sense_lag, and no crossing adds a failure that CI does not see.
