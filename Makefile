@@ -7,7 +7,7 @@ CELLS := ddr_divider_pair ddr_vi_pair ddr_vco_pair ddr_dff ddr_array ddr_cout
 SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
-.PHONY: all netlists layout layout-png sim crossings measure-test block-measure-test figures-test netlist-test senselag-test check clean droop-sweep
+.PHONY: all netlists layout layout-png sim crossings measure-test block-measure-test figures-test netlist-test senselag-test check clean droop-sweep datasheet datasheet-test
 
 all: netlists layout cosim ctrl-cells
 
@@ -106,7 +106,7 @@ droop-sweep: all
 # Run own tests, then sign off every configuration
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-check: all ctrl-selftest measure-test block-measure-test figures-test netlist-test senselag-test
+check: all ctrl-selftest measure-test block-measure-test figures-test netlist-test senselag-test datasheet-test
 	@for config in $(CONFIGS); do \
 	    echo "check: signoff run $$config"; \
 	    signoff run $$config || exit 1; \
@@ -114,3 +114,17 @@ check: all ctrl-selftest measure-test block-measure-test figures-test netlist-te
 
 clean:
 	rm -rf build
+
+# Draw the datasheet's curves and table from a whole signoff run
+# DATASHEET_RUN names that run in the table, for example ".ci/run on a clean clone of commit abc1234".
+DATASHEET_BUILD ?= build/signoff/demi_droop
+DATASHEET_RUN ?= signoff run signoff/demi_droop.toml on commit $(shell git rev-parse --short HEAD)
+
+datasheet: all
+	signoff sim benches/datasheet.toml fratio --corner tt,ss,ff -j 3 --out build/datasheet/fratio
+	tclsh scripts/datasheet_plots.tcl $(DATASHEET_BUILD) build/datasheet/fratio doc/plots
+	tclsh scripts/datasheet_table.tcl $(DATASHEET_BUILD)/report.json "$(DATASHEET_RUN)" doc/datasheet_rows.rst
+
+# Test the datasheet scripts on known and broken inputs
+datasheet-test:
+	tclsh tests/datasheet/run.tcl

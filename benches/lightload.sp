@@ -27,5 +27,8 @@ echo "ripple_pp_v = $&ripple_pp_v"
 * Droop of the step back to 8 mA
 source benches/measure/droop_stop.ctl
 echo "droop_v = $&droop_v"
+
+* Keep the waveform for the datasheet
+wrdata datasheet_vout.dat vout
 .endc
 .end

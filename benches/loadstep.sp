@@ -75,6 +75,10 @@ while index lt count
     let band_share = 0.02
     source benches/measure/load_edge.ctl
     echo "settle_us = $&settle_us"
+
+    * Keep the whole step for the datasheet
+    wrdata datasheet_vout.dat vout
+    echo "datasheet: step at $&ramp_at s"
   else
     source benches/measure/droop_stop.ctl
   end

@@ -18,5 +18,8 @@ let final_to = 6u
 let band_share = 0.03
 source benches/measure/load_edge.ctl
 echo "wake_us = $&settle_us"
+
+* Keep the waveform for the datasheet
+wrdata datasheet_vout.dat vout
 .endc
 .end

@@ -1,0 +1,186 @@
+demi-droop datasheet
+====================
+
+demi-droop is a digital LDO hard macro for SKY130. It regulates VOUT at 1.40 V from a VIN of
+1.62 to 1.98 V, for loads up to 8 mA from -40 to 85 C, with 200 pF of MIM capacitance on chip, so
+you need no external capacitor. It is meant for a power-gated logic island that draws a few
+milliamps and wakes often.
+
+The loop measures its error in time. VREF and VOUT are each divided to 0.8 V and converted to a
+current that starves a five-stage ring oscillator, so each ring runs near 150 MHz at rest and the
+OUT ring moves by about 300 MHz per volt of VOUT. The REF ring's clock, CK_REF, samples two taps
+of the OUT ring 72 degrees apart in two flip-flops. Their outputs step through four states at the
+beat frequency |f_REF - f_OUT|; the direction of the steps gives the sign of the error, and the
+time between them its size. A controller on CK_REF turns each change into a step on a 128-unit
+PMOS switch array, with a step that grows as the beat speeds up, and holds the code once the beat
+period passes 64 cycles. The technique follows the beat-frequency quantizer of Kundu et al., "A
+Fully Integrated Digital LDO With Built-In Adaptive Sampling and Active Voltage Positioning Using a
+Beat-Frequency Quantizer" (IEEE Journal of Solid-State Circuits, 2018), Sections III to V.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Pin
+     - Direction
+     - Function
+   * - vin
+     - supply
+     - 1.62 to 1.98 V. Feeds the switch array, the analog blocks, the drivers and the controller.
+   * - vss
+     - ground
+     -
+   * - vout
+     - output
+     - 1.40 V regulated, 200 pF on chip.
+   * - vref
+     - input
+     - 1.40 V reference. The divider draws 2.5 uA from it.
+   * - pd
+     - input
+     - Power-down, active high, VIN levels. High turns off the array, the divider, the converters
+       and the rings, and resets the controller.
+   * - trim_ref[3:0], trim_out[3:0]
+     - input
+     - Ring trim codes, VIN levels. Each bit adds a binary-weighted MIM load to one node of its
+       ring, about 1.5 % of f0 for the least significant bit.
+   * - preset[6:0]
+     - input
+     - Array code loaded when pd falls.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Condition
+     - Minimum
+     - Typical
+     - Maximum
+   * - VIN
+     - 1.62 V
+     - 1.80 V
+     - 1.98 V
+   * - Junction temperature
+     - -40 C
+     - 27 C
+     - 85 C
+   * - Load current
+     - 0.1 mA
+     -
+     - 8 mA
+   * - Load step
+     -
+     -
+     - 7 mA in 0.5 us
+   * - VREF, at most 1 kohm of source resistance
+     -
+     - 1.40 V
+     -
+   * - VIN source resistance
+     -
+     -
+     - 1 ohm
+
+Below 0.1 mA the loop still regulates, but one switch unit carries far more current than the
+load, so the ripple was only judged down to 0.1 mA.
+
+Using the macro
+---------------
+
+Hold pd high until VIN and VREF are up, with preset at the code that your load needs at rest (4
+serves from no load to 2 mA). When pd falls, the converters and rings start within 50 ns, the
+controller releases its reset through two CK_REF flip-flops and loads preset, and a soft start
+steps the code one unit at a time until the first reversal or the first timeout of the beat. VOUT
+reaches 3 % of 1.40 V within a microsecond at 2 mA from 0 V.
+
+Find the trim codes once at test, at 27 C, by comparing the two rings with both inputs at
+1.40 V (the vcopair bench does this search), and hold them at every corner. With the codes found,
+the offset between VOUT and VREF that the rings leave is at most half a trim step, about 4 mV.
+
+In power-down the divider's foot is off, so an unloaded VOUT floats up toward VIN on the array's
+leakage. The clamp of the ring currents keeps f_OUT/f_REF inside the alias window for any VOUT
+from 0 V to VIN, so the loop wakes in the right direction from either end.
+
+Electrical characteristics
+--------------------------
+
+Every figure in the table comes from one whole sign-off run, named in the table's first line,
+at the three corners of the specification: tt (1.80 V, 27 C), ss (1.62 V, -40 C, high resistors
+and capacitors) and ff (1.98 V, 85 C, low resistors and capacitors). A figure is the worst over
+the corners that its row names, and the corner is given. The source says what was simulated:
+"extracted sense core" is the whole macro in ngspice with ddr_vi_pair and ddr_vco_pair from their
+extracted layouts (capacitance only), the other leaf cells from their schematics with estimated
+wire loads, and the controller's RTL through d_cosim; "model" is the real-number loop model with
+block figures from the same corner; "routed controller" is the controller after the stock
+OpenROAD flow. Rows marked missed are not met by this release, and each is listed with its cause
+in the open items of the project (signoff/pending).
+
+.. include:: datasheet_rows.rst
+
+Typical curves
+--------------
+
+The curves come from the same run as the table, except f_OUT/f_REF against VOUT, which comes from
+``make datasheet-plots`` on the same commit. Every loop curve is simulated on the extracted sense
+core.
+
+.. figure:: plots/load_step.png
+
+   VOUT in the 1 to 8 mA load step at the three corners, from the rest phase that the step's
+   first run places (time from the start of the step).
+
+.. figure:: plots/wake.png
+
+   Wake-up at 2 mA from VOUT at 0 V. pd falls at 0.1 us.
+
+.. figure:: plots/light_load.png
+
+   Release from 8 to 0.1 mA at 1 us, regulation at 0.1 mA, and the step back to 8 mA at 5 us.
+
+.. figure:: plots/fratio.png
+
+   f_OUT/f_REF against VOUT with the nominal trim code. The floor and ceiling of the ring current
+   keep the ratio inside the alias window of 0.55 to 1.45 at every VOUT.
+
+.. figure:: plots/offset.png
+
+   Offset between the rings, referred to VOUT, over 20 mismatch samples at tt, before and after
+   the trim search.
+
+Layout
+------
+
+The two blocks whose matching sets the offset are drawn. The other leaf cells are schematics.
+
+.. figure:: ddr_vi_pair_layout.png
+
+   ddr_vi_pair, 65 x 61 um: both converters as a common-centroid quad with end dummies, the
+   degeneration resistors interdigitated, the REF and OUT mirror units interleaved.
+
+.. figure:: ddr_vco_pair_layout.png
+
+   ddr_vco_pair, 57 x 197 um: REF stage k beside OUT stage k, the starve devices of both rings
+   common-centroid, each ring's trim bank common-centroid on its own side of a grounded split.
+
+What was not run
+----------------
+
+- The macro is not drawn as a whole. Only ddr_vi_pair and ddr_vco_pair have layouts, and their
+  extraction holds capacitance only, no resistance or inductance.
+- The loop benches run with nominal devices. Mismatch is only simulated in the vcopair bench (20
+  samples at tt), and its trim codes are applied to the loop only through the wake from VIN.
+- The crossings of the ranges (slow and cold at high VIN, fast and hot at low VIN, and the
+  passives against the transistors) run block benches only, outside CI, with ``make crossings``.
+- The full sweep of eight rest phases runs outside CI, with ``make droop-sweep``. CI runs the two
+  worst phases at each corner.
+- Noise was not simulated: ngspice devices are silent in transient, and the macro has no
+  noise row.
+- The loop simulates the controller's RTL through d_cosim, not its routed netlist. The routed
+  controller is judged by static timing alone.
+- Supply rejection is a stretch row, simulated at tt only.

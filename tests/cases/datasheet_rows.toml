@@ -1,0 +1,22 @@
+# Three rows for the datasheet table tests
+[[spec]]
+name = "ripple_5ma"
+about = "Ripple at 5 mA"
+figure = "regulate.ripple_pp_v"
+max = 0.025
+unit = "V"
+
+[[spec]]
+name = "kvco"
+about = "OUT path gain"
+figure = "ccorange.kvco_mhz_per_v"
+min = 250.0
+unit = "MHz/V"
+
+[[spec]]
+name = "efficiency_8ma"
+about = "Current efficiency at 8 mA, from the model"
+figure = "model.efficiency_pct"
+min = 95.0
+unit = "%"
+stretch = true
