@@ -27,12 +27,20 @@ proc plots::slurp {path} {
 # Read the first two columns of an ngspice wrdata file
 proc plots::columns {path} {
     set points {}
+    set first 1
     foreach line [split [slurp $path] \n] {
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] == 0} {
             continue
         }
         lassign $fields time value
+
+        # Skip the vector names that wr_vecnames puts on the first line
+        if {$first && $time eq "time"} {
+            set first 0
+            continue
+        }
+        set first 0
         if {[llength $fields] < 2 || ![string is double -strict $time]
             || ![string is double -strict $value]} {
             error "$path: unreadable line \"[string trim $line]\""
