@@ -7,7 +7,7 @@ CELLS := ddr_divider_pair ddr_vi_pair ddr_vco_pair ddr_dff ddr_array ddr_cout
 SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
-.PHONY: all netlists layout layout-png sim crossings measure-test block-measure-test figures-test netlist-test senselag-test check clean droop-sweep
+.PHONY: all netlists layout layout-png sim crossings measure-test block-measure-test figures-test flow-test senselag-test check clean droop-sweep
 
 all: netlists layout cosim ctrl-cells
 
@@ -81,9 +81,9 @@ block-measure-test:
 figures-test:
 	tclsh tests/model/figures_test.tcl
 
-# Test the gate netlist converter
-netlist-test:
-	tclsh tests/netlist/cells_test.tcl
+# Test the flow report reader
+flow-test:
+	tclsh tests/flow/reports_test.tcl
 
 # Test the sense lag measurement on an ideal ring pair
 senselag-test:
@@ -106,7 +106,7 @@ droop-sweep: all
 # Run own tests, then sign off every configuration
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-check: all ctrl-selftest measure-test block-measure-test figures-test netlist-test senselag-test
+check: all ctrl-selftest measure-test block-measure-test figures-test flow-test senselag-test
 	@for config in $(CONFIGS); do \
 	    echo "check: signoff run $$config"; \
 	    signoff run $$config || exit 1; \

@@ -96,12 +96,22 @@ cosim-smoke: build/cosim/ddr_ctrl_cosim.so
 	@grep -E "^(code|ck_to_enable_ns|cosim_smoke) = " $(CTRL_BUILD)/smoke/cosim_smoke.log
 	@grep -q "^cosim_smoke = pass" $(CTRL_BUILD)/smoke/cosim_smoke.log
 
-# Map to kit cells for the power-down bench
-build/ctrl/ddr_ctrl_cells.v: $(CTRL_RTL) scripts/ctrl_cells.tcl
-	@mkdir -p $(@D)
-	yosys -q -c scripts/ctrl_cells.tcl -- $@ > $(@D)/ctrl_cells.log 2>&1 || { tail -n 30 $(@D)/ctrl_cells.log; exit 1; }
+# Synthesise with the flow's configuration for the power-down bench
+# The folder is cleared first, since the flow's make does not track the RTL.
+KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+CTRL_SYNTH := $(CTRL_BUILD)/synth
+CTRL_SYNTH_NETLIST := $(CTRL_SYNTH)/results/sky130hd/ddr_ctrl/base/1_2_yosys.v
 
-build/ctrl/ddr_ctrl_kit.spice: build/ctrl/ddr_ctrl_cells.v scripts/cells_to_spice.tcl
-	tclsh scripts/cells_to_spice.tcl $< $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice $@
+$(CTRL_SYNTH_NETLIST): $(CTRL_RTL) flow/config.mk flow/ddr_ctrl.sdc
+	rm -rf $(CTRL_SYNTH)
+	@mkdir -p $(CTRL_SYNTH)
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/$(CTRL_SYNTH) \
+	  NUM_CORES=2 synth > $(CTRL_SYNTH)/synth.log 2>&1 || { tail -n 30 $(CTRL_SYNTH)/synth.log; exit 1; }
+	@test -s $@
+
+build/ctrl/ddr_ctrl_kit.spice: $(CTRL_SYNTH_NETLIST) scripts/ctrl_kit_spice.tcl
+	yosys -q -c scripts/ctrl_kit_spice.tcl -- $< $(KIT_SPICE) $@ > $(CTRL_BUILD)/kit_spice.log 2>&1 \
+	  || { tail -n 30 $(CTRL_BUILD)/kit_spice.log; exit 1; }
+	@echo "ctrl-cells: $$(grep -c '^X' $@) kit cells in $@"
 
 ctrl-cells: build/ctrl/ddr_ctrl_kit.spice
