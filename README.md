@@ -153,6 +153,34 @@ Each drawn block has its own configuration of kind analog (`signoff/ddr_vi_pair.
 `signoff/ddr_vco_pair.toml`) with DRC, LVS and one row on the block alone at three corners. What
 the first drawings taught is in doc/notes/layout-*.rst.
 
+## Controller flow
+
+The controller is placed and routed by the stock OpenROAD flow in `$FLOW_HOME` with the sky130hd
+platform. `flow/config.mk` holds the settings and `flow/ddr_ctrl.sdc` the constraints: a 4.0 ns
+clock (250 MHz) on `clk`, a derate of 0.95 early and 1.05 late, and input delays on `a` and `b`
+of 0.17 ns (min) and 0.41 ns (max), which are the beat samplers' clock to output at ff and ss,
+measured from `clk` at the macro pin, so the flow's hold check covers them. `pd` is an
+asynchronous reset and CK_REF is stopped while it is high, so `pd` and `preset` get a one-period
+bound and no hold check. The platform's adder map is left out, since its ripple adders are slower
+than the logic that ABC builds.
+
+The flow times and repairs two corners. The slow corner is `sky130_fd_sc_hd__ss_n40C_1v60`,
+because at 1.60 V the cold library is the slower one: on the synthesised netlist of commit
+7416d80 the worst setup slack was -7.67 ns with it against -6.03 ns with `ss_100C_1v60`. The
+fast corner is `sky130_fd_sc_hd__ff_n40C_1v95`, because hold is worst where the cells are
+fastest, and at 1.95 V the cold library is the faster one: the same netlist had a worst hold
+slack of 0.195 ns with it against 0.210 ns with `ff_100C_1v95`.
+
+The `flow` bench runs the stages in turn in its own folder and reads its figures from the flow's
+reports with `benches/lib/flow_reports.tcl`: the period and the derate from the final SDC, the
+worst setup and hold slack of both corners from a report that `flow/corners.tcl` writes after
+routing, the routing DRC and antenna counts from the routing log, the slew, capacitance and fanout
+violations from the final report, and the routed power at the fast corner at 150 MHz (the CK_REF
+rate) and at 250 MHz. A report that is missing or cannot be read fails the bench. It takes about
+17 minutes on two threads:
+
+    signoff sim signoff/demi_droop.toml flow
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -162,6 +190,7 @@ the first drawings taught is in doc/notes/layout-*.rst.
 | rtl/ | the controller in SystemVerilog |
 | model/ | the real-number loop model |
 | benches/ | ngspice testbenches and command benches |
+| flow/ | the controller's OpenROAD flow settings, constraints and report step |
 | tests/ | the controller's benches, test inputs (cases) and planted faults |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
 | doc/ | the design review, design notes and the datasheet |
@@ -171,7 +200,8 @@ the first drawings taught is in doc/notes/layout-*.rst.
 The project needs `signoff`, the sign-off command installed on the build machines. It judges the
 benches against the locked limits of the specification and is the project's only sign-off: a run is
 signed off only when its last line reads SIGNOFF PASS. It also needs ngspice 45 with d_cosim, xschem,
-Verilator, Icarus Verilog, Yosys, Tcl and the sky130A PDK under `$PDK_ROOT`.
+Verilator, Icarus Verilog, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, Tcl and the
+sky130A PDK under `$PDK_ROOT`.
 
 ## Testing
 
@@ -181,7 +211,7 @@ Run the whole check from the repository's root:
 
 It netlists the schematics, builds the controller for d_cosim and as kit cells, runs the project's
 own tests (the controller's summary parser, the measurement scripts, the block bench measurements,
-the figure reader, the gate netlist converter and the sense lag measurement), and then runs
+the figure reader, the flow report reader and the sense lag measurement), and then runs
 `signoff run` on each configuration in `signoff/`. The items that are not met yet are listed in
 `signoff/pending` and printed by CI; while any stands there, signoff ends with SIGNOFF OPEN, not
 SIGNOFF PASS.
@@ -220,7 +250,7 @@ The controller's benches run on their own with `make ctrl-test`, and at one prop
 | startup | pd falling to the first CK_REF rising edge | divider, converters, rings and samplers alone |
 | wake | time to 3 % of the final VOUT | 700 ohm (2 mA), pd falls at 0.1 us, VOUT from 0 V |
 | quiescent | VIN current less the load | 1 mA, averaged over 4 to 6 us |
-| pdcurrent | VIN current in power-down | pd high, VOUT held at 0 V, controller as kit cells |
+| pdcurrent | VIN current in power-down | pd high, VOUT held at 0 V, controller as kit cells from the flow's synthesis |
 | psrr | 1 MHz tone in VOUT against 100 mVpp on VIN | 5 mA |
 | ccorange | f0, KVCO, clamp limits, front-end current | converter and rings, VOUT from 0 V to VIN |
 | senselag | delay from a VOUT step to 90 % of the f_OUT change | steps to 1.55, 1.25, 1.40 and 1.37 V |
@@ -229,6 +259,7 @@ The controller's benches run on their own with `make ctrl-test`, and at one prop
 | unitres | unit resistance, gate edge, power-down leakage | array at VOUT 1.40 V, at -40 and 85 C |
 | model | droop and efficiency of the loop model | block figures from ccorange, senselag and unitres at the same corner |
 | ctrl | failed checks, checks, unknown outputs | controller bench in Verilator and Icarus, reset test in Icarus |
+| flow | period, derate, worst setup and hold slack, violations, power | stock OpenROAD flow, sky130hd, slow and fast corners |
 
 Every loop bench feeds VIN through 1 ohm, VREF through 1 kohm, and pd, trim and preset pins through
 1 kohm. A loop bench starts in power-down with no load, releases pd after 20 ns with the preset
