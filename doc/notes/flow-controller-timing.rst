@@ -1,0 +1,60 @@
+Controller misses the 4 ns period at the slow corner
+====================================================
+
+The first run of the ``flow`` bench placed and routed the present controller cleanly, with no
+routing DRC, antenna, slew, capacitance or fanout violation, and met hold at both corners. Setup
+at ``ss_n40C_1v60`` missed by about 8 ns (figures in the table, from ``signoff sim
+signoff/demi_droop.toml flow --corner tt`` on commit f791762, routed design).
+
+=========================  ======================
+Figure                     Value
+=========================  ======================
+setup slack, slow corner   -8.103 ns
+setup slack, fast corner   +0.683 ns
+hold slack, slow corner    +0.213 ns
+hold slack, fast corner    +0.173 ns
+violations                 0
+=========================  ======================
+
+The worst setup slack into each register group of the routed design at the slow corner shows
+that the miss is not one path. It was read with ``find_timing_paths`` in an OpenROAD session on
+the bench's ``6_final.odb`` and ``6_final.spef``.
+
+==================================  ========================  ==============
+Registers                           Logic ahead               Slack (ns)
+==================================  ========================  ==============
+``seg``, ``bin``, ``fraction``      select, two adds, decode  -8.10 to -7.96
+``step_ahead_single``, ``_double``  7 by 10 product           -7.91, -6.63
+``fresh_ahead_*``, ``decay_ahead``  lookup, p scaled by code  -4.57 to -4.44
+``residue``, ``dither``             sigma-delta add           -3.41, -3.36
+``proportional``                    decay compare, select     -3.38
+``gain_ahead_single``, ``_double``  gain lookup               -1.59, -1.37
+``timeout``, ``gap``                gap counter               -1.20, -0.86
+``soft_start``, ``rising``          change decode             +0.19, +0.70
+==================================  ========================  ==============
+
+Three causes stand behind these figures:
+
+- The registered 7 by 10 step products (``step_ahead_*``) and the scaled p terms
+  (``fresh_ahead_*``, ``decay_ahead``) are each one cycle of table lookup and multiply. A
+  multiplier of that size is several full-adder levels, and a sky130_fd_sc_hd ``maj3`` takes
+  about 1 ns at ``ss_n40C_1v60``.
+- The enable path (``seg``, ``bin``, ``fraction``) still holds the step select, a 15-bit
+  saturating add, the add of p and the thermometer decode in series.
+- Even short paths miss. The sigma-delta's 9-bit add (``residue``) came out of ABC as a ripple
+  of ``maj3`` cells, and the gap counter and its timeout sit behind buffer chains on the gap's
+  table fanout. A lone registered 8-bit add through the same synthesis steps has +0.73 ns of
+  slack at ``ss_n40C_1v60``, so roughly one such adder fits a cycle.
+
+Two flow settings were tried on synthesis alone (OpenSTA on ``1_2_yosys.v`` at
+``ss_n40C_1v60``, no wires): ``ABC_CLOCK_PERIOD_IN_PS`` of 1000 left the netlist unchanged
+(-7.67 ns), and mapping against the slow Liberty instead of the platform's typical one gave
+-7.28 ns. Neither was kept.
+
+The fix is in the RTL. Every register-to-register path must hold at most about one narrow add
+or one table lookup: the step and p magnitudes summed and registered a cycle ahead of the
+change, the products formed over more than one cycle from the code of an earlier edge, A and B
+driving only the select among the candidate sums, a 4-bit binary add in the accumulator's
+recurrence whose carry moves the segment count, with the fraction's carry taken a cycle late,
+and the sigma-delta and gap counter built as parallel-prefix logic. The period, the derate and
+the input delays stay as they are.

@@ -38,8 +38,8 @@ Every figure below is from `.ci/run` on a clean clone of commit bbf79da (its `si
 signoff/demi_droop.toml`, 39 minutes in all), with the extracted layout of ddr_vi_pair
 and ddr_vco_pair and the other leaf cells from their schematics, at tt (1.80 V, 27 C), ss
 (1.62 V, -40 C) and ff (1.98 V, 85 C). Each figure is the worst over the corners that its row
-names. The rows of the OpenROAD flow are not built yet, and the open items with their reasons
-are in `signoff/pending`.
+names. The rows of the OpenROAD flow were run apart from that CI run (see Controller flow), and
+the open items with their reasons are in `signoff/pending`.
 
 | Row | Figure | Status |
 |---|---|---|
@@ -177,9 +177,24 @@ worst setup and hold slack of both corners from a report that `flow/corners.tcl`
 routing, the routing DRC and antenna counts from the routing log, the slew, capacitance and fanout
 violations from the final report, and the routed power at the fast corner at 150 MHz (the CK_REF
 rate) and at 250 MHz. A report that is missing or cannot be read fails the bench. It takes about
-17 minutes on two threads:
+13 minutes on two threads:
 
-    signoff sim signoff/demi_droop.toml flow
+    signoff sim signoff/demi_droop.toml flow --corner tt
+
+The corner is only a label here, since the flow sets its own Liberty corners. The first run (that
+command on commit f791762) gave the figures below. The routed design is clean and meets hold, but
+setup misses by about 8 ns at the slow corner, because the controller's paths are still several
+adders and a multiplier deep (doc/notes/flow-controller-timing.rst).
+
+| Figure | Value |
+|---|---|
+| period_ns | 4.0 |
+| derate_pct | 5 |
+| setup_slack_ns | -8.103 (slow), +0.683 (fast) |
+| hold_slack_ns | +0.213 (slow), +0.173 (fast) |
+| violations | 0 |
+| power_uw | 11500 at 150 MHz, fast corner, default switching activity |
+| power_250mhz_uw | 13200 |
 
 ## Layout of the repository
 
