@@ -26,3 +26,8 @@ export HOLD_SLACK_MARGIN = 0.05
 
 # Report slack and power per corner once the design is routed
 export POST_FINAL_REPORT_TCL = $(PROJECT_ROOT)/flow/corners.tcl
+
+# Keep out the stacked OR, NOR and majority gates, which are the slowest cells at ss_n40C_1v60
+export DONT_USE_CELLS += sky130_fd_sc_hd__or3* sky130_fd_sc_hd__or4* sky130_fd_sc_hd__nor3* \
+    sky130_fd_sc_hd__nor4* sky130_fd_sc_hd__maj3* sky130_fd_sc_hd__a2111o* sky130_fd_sc_hd__o2111a* \
+    sky130_fd_sc_hd__a211o* sky130_fd_sc_hd__o211a*
