@@ -22,7 +22,7 @@ module ``ddr_ctrl_kit``. ``write_spice`` does the rest. The converter that wrote
 before, with its tests, is gone. ``spice/ddr_ctrl_cells.spice`` maps the subcircuit's pins, bus
 bits from the most significant down, to the bench's node names.
 
-With the present RTL the netlist holds 2278 cells (``make ctrl-cells`` on commit adc8b8f), and
-``signoff sim signoff/demi_droop.toml pdcurrent --corner ff`` on commit f791762 gave 1.39 uA of
-power-down current against 10 uA (1.37 uA with the converter's netlist), with the drawn blocks from
+With the present RTL and the slow gates kept out of the mapping, the netlist holds 2435 cells,
+and ``signoff sim signoff/demi_droop.toml pdcurrent --corner ff`` on commit c4e44a1 gave 1.41 uA of
+power-down current against 10 uA (1.37 uA with the converter's netlist), with the blocks from
 their schematics as that command runs them.

@@ -46,10 +46,32 @@ Three causes stand behind these figures:
   table fanout. A lone registered 8-bit add through the same synthesis steps has +0.73 ns of
   slack at ``ss_n40C_1v60``, so roughly one such adder fits a cycle.
 
-Two flow settings were tried on synthesis alone (OpenSTA on ``1_2_yosys.v`` at
-``ss_n40C_1v60``, no wires): ``ABC_CLOCK_PERIOD_IN_PS`` of 1000 left the netlist unchanged
-(-7.67 ns), and mapping against the slow Liberty instead of the platform's typical one gave
--7.28 ns. Neither was kept.
+Three flow settings were tried on synthesis alone (OpenSTA on ``1_2_yosys.v`` at
+``ss_n40C_1v60``, no wires, against -7.67 ns before): ``ABC_CLOCK_PERIOD_IN_PS`` of 1000 left
+the netlist unchanged, and mapping against the slow Liberty instead of the platform's typical one
+gave -7.28 ns. Neither was kept. Keeping the stacked OR, NOR and majority gates out of the mapping
+(``or3``, ``or4``, ``nor3``, ``nor4``, ``maj3``, ``a2111o``, ``o2111a``, ``a211o``, ``o211a``
+and their variants) gave -6.87 ns, and the sigma-delta's add rose from -3.20 to -1.06 ns. At
+``ss_n40C_1v60`` an ``or4_1`` alone takes 1.2 to 1.6 ns and a ``maj3_1`` about 1 ns, so
+``flow/config.mk`` now lists them in ``DONT_USE_CELLS``. The routed figures with that setting
+are given below.
+
+The same bench command on commit c4e44a1 gave -7.645 ns of setup slack at the slow corner and
++0.742 ns at the fast one, with hold at +0.252 and +0.192 ns and no violation. Into the
+register groups of the table above it gave -7.65 to -7.34 ns (enables), -6.30 and -6.05 ns
+(step products), -3.99 to -3.30 ns (p terms), -0.87 and -0.74 ns (sigma-delta), -3.08 ns
+(``proportional``), -1.58 and -1.12 ns (gain lookup) and -0.18 and -0.10 ns (gap counter).
+
+A trial of the narrow recurrence alone shows how little room one cycle leaves. A module of four
+candidate sums (a 4-bit binary add with the fraction's pending carry, the segment count and its
+thermometer formed for both values of the nibble's carry, saturation at 0 and 127, the
+fraction's carry registered) selected by ``a`` and ``b`` through the change decode, with the
+same constraints, was synthesised as above and sized by OpenROAD's ``repair_design`` and
+``repair_timing`` with no placement. It reached -1.72 ns at ``ss_n40C_1v60`` with every cell
+allowed and -0.80 ns with the slow gates kept out. The remaining path runs from a magnitude
+register through the nibble's carry, the select and the thermometer mux, so the recurrence needs
+its nibble carry formed from registered generate and propagate terms, or the select moved
+ahead of the add, before the whole controller can close.
 
 The fix is in the RTL. Every register-to-register path must hold at most about one narrow add
 or one table lookup: the step and p magnitudes summed and registered a cycle ahead of the

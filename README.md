@@ -162,7 +162,8 @@ of 0.17 ns (min) and 0.41 ns (max), which are the beat samplers' clock to output
 measured from `clk` at the macro pin, so the flow's hold check covers them. `pd` is an
 asynchronous reset and CK_REF is stopped while it is high, so `pd` and `preset` get a one-period
 bound and no hold check. The platform's adder map is left out, since its ripple adders are slower
-than the logic that ABC builds.
+than the logic that ABC builds, and so are the stacked OR, NOR and majority gates, which are the
+slowest cells at the slow corner.
 
 The flow times and repairs two corners. The slow corner is `sky130_fd_sc_hd__ss_n40C_1v60`,
 because at 1.60 V the cold library is the slower one: on the synthesised netlist of commit
@@ -176,25 +177,25 @@ reports with `benches/lib/flow_reports.tcl`: the period and the derate from the 
 worst setup and hold slack of both corners from a report that `flow/corners.tcl` writes after
 routing, the routing DRC and antenna counts from the routing log, the slew, capacitance and fanout
 violations from the final report, and the routed power at the fast corner at 150 MHz (the CK_REF
-rate) and at 250 MHz. A report that is missing or cannot be read fails the bench. It takes about
+rate) and at 250 MHz. A report that is missing or cannot be read fails the bench. It takes 10 to
 13 minutes on two threads:
 
     signoff sim signoff/demi_droop.toml flow --corner tt
 
-The corner is only a label here, since the flow sets its own Liberty corners. The first run (that
-command on commit f791762) gave the figures below. The routed design is clean and meets hold, but
-setup misses by about 8 ns at the slow corner, because the controller's paths are still several
+The corner is only a label here, since the flow sets its own Liberty corners. The last run (that
+command on commit c4e44a1) gave the figures below. The routed design is clean and meets hold, but
+setup misses by about 7.6 ns at the slow corner, because the controller's paths are still several
 adders and a multiplier deep (doc/notes/flow-controller-timing.rst).
 
 | Figure | Value |
 |---|---|
 | period_ns | 4.0 |
 | derate_pct | 5 |
-| setup_slack_ns | -8.103 (slow), +0.683 (fast) |
-| hold_slack_ns | +0.213 (slow), +0.173 (fast) |
+| setup_slack_ns | -7.645 (slow), +0.742 (fast) |
+| hold_slack_ns | +0.252 (slow), +0.192 (fast) |
 | violations | 0 |
-| power_uw | 11500 at 150 MHz, fast corner, default switching activity |
-| power_250mhz_uw | 13200 |
+| power_uw | 11300 at 150 MHz, fast corner, default switching activity |
+| power_250mhz_uw | 13000 |
 
 ## Layout of the repository
 
