@@ -49,7 +49,7 @@ Three causes stand behind these figures:
 Three flow settings were tried on synthesis alone (OpenSTA on ``1_2_yosys.v`` at
 ``ss_n40C_1v60``, no wires, against -7.67 ns before): ``ABC_CLOCK_PERIOD_IN_PS`` of 1000 left
 the netlist unchanged, and mapping against the slow Liberty instead of the platform's typical one
-gave -7.28 ns. Neither was kept. Keeping the stacked OR, NOR and majority gates out of the mapping
+gave -7.28 ns. Neither of these was kept. Keeping the stacked OR, NOR and majority gates out of the mapping
 (``or3``, ``or4``, ``nor3``, ``nor4``, ``maj3``, ``a2111o``, ``o2111a``, ``a211o``, ``o211a``
 and their variants) gave -6.87 ns, and the sigma-delta's add rose from -3.20 to -1.06 ns. At
 ``ss_n40C_1v60`` an ``or4_1`` alone takes 1.2 to 1.6 ns and a ``maj3_1`` about 1 ns, so
