@@ -77,9 +77,10 @@ measure-test:
 block-measure-test:
 	tclsh tests/measure/blocks.tcl
 
-# Test the figure reader of the command benches
+# Test the figure reader of the command benches and the unit measurement at low VOUT
 figures-test:
 	tclsh tests/model/figures_test.tcl
+	tclsh tests/model/unit_low_test.tcl
 
 # Test the gate netlist converter
 netlist-test:

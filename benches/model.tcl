@@ -53,9 +53,10 @@ proc block_figures {bench names} {
 }
 
 # Characterise the blocks at this corner
-set front [block_figures ccorange {f0_mhz kvco_mhz_per_v fmin_ratio fmax_ratio iq_ua}]
+set front [block_figures ccorange {f0_mhz kvco_mhz_per_v fmin_ratio fmax_ratio iq_ua
+                                   tap0_duty_pct tap2_duty_pct tap_spacing}]
 set lag [block_figures senselag {lag_small_ns}]
-set unit [block_figures unitres {unit_r_kohm}]
+set unit [block_figures unitres {unit_r_kohm unit_r_low_kohm cout_pf}]
 
 # The 90 % time of a first-order lag is 2.3 time constants
 set arguments [list \
@@ -64,8 +65,13 @@ set arguments [list \
     +kvco=[expr {[dict get $front kvco_mhz_per_v] * 1e6}] \
     +fmin_ratio=[dict get $front fmin_ratio] \
     +fmax_ratio=[dict get $front fmax_ratio] \
+    +duty0=[expr {[dict get $front tap0_duty_pct] / 100.0}] \
+    +duty2=[expr {[dict get $front tap2_duty_pct] / 100.0}] \
+    +spacing=[dict get $front tap_spacing] \
     +tau_sense=[expr {[dict get $lag lag_small_ns] * 1e-9 / 2.303}] \
     +r_unit=[expr {[dict get $unit unit_r_kohm] * 1e3}] \
+    +r_unit_low=[expr {[dict get $unit unit_r_low_kohm] * 1e3}] \
+    +c_out=[expr {[dict get $unit cout_pf] * 1e-12}] \
     +iq=[expr {[dict get $front iq_ua] * 1e-6}] \
     +wave=[file join $work model]]
 puts "model: block figures $arguments"
@@ -107,10 +113,18 @@ if {[catch {figures::read $output {settle_us efficiency_pct}} figures]} {
     fail $figures
 }
 
-# Sweep the rest phase, then run 5 mA and the light load
+# Step from the load step bench's rest phases, then run 5 mA and the light load
 set block [lrange $arguments 0 end-1]
 if {[catch {
-    set droops [looprun::phase_sweep $work $image $block]
+    set settings [looprun::loadstep_settings [file join $root benches loadstep.sp] $env(SIGNOFF_VDD)]
+    set droops [dict create]
+    set placed 0
+    foreach phase [dict get $settings phases] {
+        puts "model: rest phase [looprun::phase_name $phase]"
+        set result [looprun::placed_step $work $image $block $phase [dict get $settings preset]]
+        dict set droops [dict get $result name] [dict get $result droop_v]
+        incr placed [dict get $result placed]
+    }
     puts "model: running 5 mA"
     set regulation [looprun::regulate $work $image $block]
     puts "model: running the release to 0.1 mA"
@@ -118,11 +132,14 @@ if {[catch {
 } message]} {
     fail $message
 }
-lassign [loopfig::worst $droops] kick droop
+lassign [loopfig::worst $droops] worst droop
 
 # Report
+dict for {name value} $droops {
+    puts "droop_${name}_v = $value"
+}
 puts "droop_v = $droop"
-puts "droop_kick = $kick"
+puts "phases_placed = $placed"
 foreach name {settle_us efficiency_pct} {
     puts "$name = [dict get $figures $name]"
 }

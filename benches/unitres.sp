@@ -15,6 +15,12 @@ voff off_source 0 0
 roff off_source off 1k
 xon vin 0 vout pd en_s6 off off off off off off off off off off off ddr_array
 
+* the same with vout held at 1.15 V, where a droop takes it
+vsupply_low vin_low_source 0 {vdd}
+rsupply_low vin_low_source vin_low 1
+vout_low vout_low 0 1.15
+xlow vin_low 0 vout_low pd en_s6 off off off off off off off off off off off ddr_array
+
 * array powered down with every enable high, vout held at 0 V
 vleak_supply vin_leak_source 0 {vdd}
 rleak_supply vin_leak_source vin_leak 1
@@ -31,7 +37,7 @@ rramp ramp_source cap 1
 xcap cap 0 ddr_cout
 
 .control
-save vin vout en_s6 xon.gate_s6 cap i(vout) i(vleak_supply) i(vramp)
+save vin vout en_s6 xon.gate_s6 cap i(vout) i(vleak_supply) i(vramp) vin_low i(vout_low)
 tran 5p 32n
 
 * take the figures from the windows of the stimulus
@@ -44,8 +50,11 @@ let leak_to = 30n
 let ramp_from = 10n
 let ramp_to = 20n
 source benches/measure/switch_array.ctl
+let vout_low_held = 1.15
+source benches/measure/unit_low.ctl
 
 echo unit_r_kohm = $&unit_r_kohm
+echo unit_r_low_kohm = $&unit_r_low_kohm
 echo gate_delay_ns = $&gate_delay_ns
 echo gate_edge_ns = $&gate_edge_ns
 echo pd_leak_ua = $&pd_leak_ua

@@ -59,10 +59,11 @@ ctrl-sweep:
 	$(MAKE) --no-print-directory -f mk/ctrl.mk ctrl-verilator ctrl-icarus CTRL_FIRST_CUT=1 \
 	  CTRL_LOG=$(CTRL_LOG)/kp_first_cut
 
-# Test the summary parser and the loop model's figures
+# Test the summary parser, the loop model's figures and its rest phases
 ctrl-selftest:
 	tclsh tests/ctrl/summary_test.tcl
 	tclsh tests/model/loop_figures_test.tcl
+	tclsh tests/model/placement_test.tcl
 
 # Run the loop model trials, all or those named in MODEL_TRIALS, on the blocks in MODEL_BLOCKS
 MODEL_TRIALS ?=

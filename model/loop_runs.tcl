@@ -6,6 +6,7 @@ namespace eval looprun {
     variable phase_stop 1.8e-6
 }
 source [file join $looprun::root model loop_figures.tcl]
+source [file join $looprun::root benches lib figures.tcl]
 
 # Compile the model with controller parameters
 # Icarus prints "sorry" notes on always blocks that read part selects; they are harmless.
@@ -36,23 +37,71 @@ proc looprun::run {work image name arguments} {
     return [loopfig::read $wave.vout.spice]
 }
 
-# Droop of the 1 to 8 mA step from each rest phase, stopped after the minimum
-proc looprun::phase_sweep {work image block {count 20}} {
-    variable edge
-    variable phase_stop
-    set droops [dict create]
-    for {set index 0} {$index < $count} {incr index} {
-        set kick [format %.3f [expr {double($index) / $count}]]
-        puts "model: rest phase kick $kick cycle"
-        set wave [run $work $image phase_$index \
-                      [concat $block +phase_kick=$kick +t_stop=$phase_stop]]
-        set result [loopfig::droop $wave $edge [expr {$edge - 0.1e-6}] $phase_stop]
-        if {[dict get $result at] > $phase_stop - 0.1e-6} {
-            error "rest phase $kick: VOUT still falls at the end of the run"
-        }
-        dict set droops $kick [dict get $result droop_v]
+# Rest phases and preset code that the load step bench takes at a supply level
+# The bench picks them in its control section by the supply thresholds, so each is read with
+# its condition and a deck that no longer reads that way fails.
+proc looprun::loadstep_settings {path vdd} {
+    if {![file readable $path]} {
+        error "$path: load step bench missing"
     }
-    return $droops
+    set handle [open $path]
+    set text [::read $handle]
+    close $handle
+    set number {[0-9]+(?:\.[0-9]+)?}
+    if {![regexp "\\.param preset_code=\\{vdd < ($number) \\? (\\d+) : vdd > ($number) \\? (\\d+) : (\\d+)\\}" \
+            $text -> low low_preset high high_preset middle_preset]} {
+        error "$path: no preset_code by supply"
+    }
+    set pattern "if supply_level lt ($number)\\s+compose phases values (\\d) (\\d)\\s+else\\s+if supply_level gt ($number)\\s+compose phases values (\\d) (\\d)\\s+else\\s+compose phases values (\\d) (\\d)"
+    if {![regexp $pattern $text -> phase_low low_first low_second phase_high high_first high_second \
+            middle_first middle_second]} {
+        error "$path: no rest phases by supply"
+    }
+    if {$phase_low != $low || $phase_high != $high} {
+        error "$path: the rest phases and the preset split the supply at different levels"
+    }
+    if {$vdd < $low} {
+        return [dict create phases [list $low_first $low_second] preset $low_preset]
+    } elseif {$vdd > $high} {
+        return [dict create phases [list $high_first $high_second] preset $high_preset]
+    }
+    return [dict create phases [list $middle_first $middle_second] preset $middle_preset]
+}
+
+# Name of a rest phase, as the load step bench prints it
+proc looprun::phase_name {index} {
+    if {![string is integer -strict $index] || $index < 0 || $index > 7} {
+        error "no rest phase '$index'"
+    }
+    return "[lindex {10 11 01 00} [expr {$index / 2}]]_[lindex {up down} [expr {$index % 2}]]"
+}
+
+# Droop of the 1 to 8 mA step from one placed rest phase, stopped 0.8 us after the step
+# The loop starts as the bench does: VOUT at 1.40 V, the preset code, 1 mA from 20 to 70 ns.
+proc looprun::placed_step {work image block phase preset} {
+    set name [phase_name $phase]
+    set wave [file join $work phase_$name]
+    set arguments [concat $block +phase=$phase +preset=$preset +vout_start=1.40 \
+                       +t_ramp_start=20e-9 +t_ramp_end=70e-9]
+    if {[catch {exec timeout 600 vvp -n $image {*}$arguments +wave=$wave 2>@1} output]} {
+        error "vvp $name: $output"
+    }
+    foreach line [split $output \n] {
+        if {[string match "model: step at*" $line]} {
+            puts $line
+        }
+    }
+    if {[catch {figures::read $output {step_at placed}} placing]} {
+        error "rest phase $name: $placing"
+    }
+    set step [dict get $placing step_at]
+    set stop [expr {$step + 0.8e-6}]
+    set result [loopfig::droop [loopfig::read $wave.vout.spice] $step [expr {$step - 0.1e-6}] $stop]
+    if {[dict get $result at] > $stop - 0.1e-6} {
+        error "rest phase $name: VOUT still falls at the end of the run"
+    }
+    return [dict create name $name droop_v [dict get $result droop_v] \
+                placed [dict get $placing placed] step_at $step]
 }
 
 # Mean and ripple over the last 2 us of 6 us

@@ -119,7 +119,13 @@ proc run_trial {blocks name changes adjust} {
         set block [block_arguments [dict get $corners $corner] $adjust]
         set result [dict create]
         if {[catch {
-            set droops [looprun::phase_sweep $work $image $block]
+            set preset [dict get [looprun::loadstep_settings [file join $looprun::root benches loadstep.sp] \
+                                      [dict get [dict get $corners $corner] vdd]] preset]
+            set droops [dict create]
+            foreach phase {0 1 2 3 4 5 6 7} {
+                set step [looprun::placed_step $work $image $block $phase $preset]
+                dict set droops [dict get $step name] [dict get $step droop_v]
+            }
             dict set result droop [format "%.1f mV" [expr {[lindex [loopfig::worst $droops] 1] * 1e3}]]
         } message]} {
             puts "trials: $name at $corner: $message"
