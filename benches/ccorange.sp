@@ -88,6 +88,7 @@ echo "f0_mhz = $&f0_mhz"
 echo "kvco_mhz_per_v = $&kvco_mhz_per_v"
 echo "fmin_ratio = $&fmin_ratio"
 echo "fmax_ratio = $&fmax_ratio"
+echo "rest_ratio = $&rest_ratio"
 echo "iq_ua = $&iq_ua"
 echo "tap0_duty_pct = $tap0_duty"
 echo "tap2_duty_pct = $tap2_duty"

@@ -53,7 +53,7 @@ proc block_figures {bench names} {
 }
 
 # Characterise the blocks at this corner
-set front [block_figures ccorange {f0_mhz kvco_mhz_per_v fmin_ratio fmax_ratio iq_ua
+set front [block_figures ccorange {f0_mhz kvco_mhz_per_v fmin_ratio fmax_ratio rest_ratio iq_ua
                                    tap0_duty_pct tap2_duty_pct tap_spacing}]
 set lag [block_figures senselag {lag_small_ns}]
 set unit [block_figures unitres {unit_r_kohm unit_r_low_kohm cout_pf}]
@@ -62,6 +62,7 @@ set unit [block_figures unitres {unit_r_kohm unit_r_low_kohm cout_pf}]
 set arguments [list \
     +vdd=$env(SIGNOFF_VDD) \
     +f0=[expr {[dict get $front f0_mhz] * 1e6}] \
+    +rest_ratio=[dict get $front rest_ratio] \
     +kvco=[expr {[dict get $front kvco_mhz_per_v] * 1e6}] \
     +fmin_ratio=[dict get $front fmin_ratio] \
     +fmax_ratio=[dict get $front fmax_ratio] \

@@ -17,6 +17,7 @@ module ddr_loop_model #(
   // Block figures at one corner, from the block benches
   real vdd = 1.80;             // V, supply ahead of the 1 ohm source
   real f0 = 168.0e6;           // Hz, REF ring at VREF (ccorange f0_mhz)
+  real rest_ratio = 1.0;       // f_OUT/f_REF with VOUT at VREF, the ring pair's offset (ccorange)
   real kvco = 408.0e6;         // Hz/V, OUT ring against VOUT (ccorange kvco_mhz_per_v)
   real fmin_ratio = 0.62;      // f_OUT/f_REF floor of the clamp (ccorange)
   real fmax_ratio = 1.33;      // f_OUT/f_REF ceiling of the clamp (ccorange)
@@ -206,6 +207,7 @@ module ddr_loop_model #(
   initial begin
     take("vdd", vdd);
     take("f0", f0);
+    take("rest_ratio", rest_ratio);
     take("kvco", kvco);
     take("fmin_ratio", fmin_ratio);
     take("fmax_ratio", fmax_ratio);
@@ -286,7 +288,7 @@ module ddr_loop_model #(
       // First-order lag and linear gain between the clamps (ccorange, senselag).
       if (!pd) begin
         vsense = vsense + (vout - vsense) * (1.0 - $exp(-t_step / tau_sense));
-        f_out = clamp(f0 + kvco * (vsense - vref), fmin_ratio * f0, fmax_ratio * f0);
+        f_out = clamp(rest_ratio * f0 + kvco * (vsense - vref), fmin_ratio * f0, fmax_ratio * f0);
         phase_out = phase_out + f_out * t_step;
         phase_ref = phase_ref + f0 * t_step;
 

@@ -17,11 +17,12 @@ let f0_mhz = $f_ref_2 / 1e6
 let kvco_mhz_per_v = ($f_out_3 - $f_out_1) / 0.04 / 1e6
 let fmin_ratio = $f_out_0 / $f_ref_0
 let fmax_ratio = $f_out_4 / $f_ref_4
+let rest_ratio = $f_out_2 / $f_ref_2
 let iq_ua = $current_2 * 1e6
 
 * Stop where a figure could not be worked out
-set found = "$?&f0_mhz$?&kvco_mhz_per_v$?&fmin_ratio$?&fmax_ratio$?&iq_ua"
-if $found ne 11111
-  echo "Error: ring range: figures found $found of 11111"
+set found = "$?&f0_mhz$?&kvco_mhz_per_v$?&fmin_ratio$?&fmax_ratio$?&rest_ratio$?&iq_ua"
+if $found ne 111111
+  echo "Error: ring range: figures found $found of 111111"
   quit 1
 end

@@ -15,7 +15,7 @@ set f_ref_3 = 147e6
 set f_ref_4 = 152e6
 set f_out_0 = 105.7e6
 set f_out_1 = 140e6
-set f_out_2 = 148e6
+set f_out_2 = 150e6
 set f_out_3 = 156e6
 set f_out_4 = 190e6
 set current_2 = 2.7e-4
@@ -41,6 +41,11 @@ if abs(fmax_ratio - 1.25) lt 1e-4
   echo "check ceiling ratio = pass"
 else
   echo "check ceiling ratio = fail $&fmax_ratio"
+end
+if abs(rest_ratio - 1.0135135) lt 1e-5
+  echo "check rest ratio = pass"
+else
+  echo "check rest ratio = fail $&rest_ratio"
 end
 if abs(iq_ua - 270) lt 0.01
   echo "check current = pass"

@@ -15,7 +15,7 @@ set f_ref_3 = 147e6
 set f_ref_4 = 152e6
 set f_out_0 = 90.6e6
 set f_out_1 = 160e6
-set f_out_2 = 148e6
+set f_out_2 = 146e6
 set f_out_3 = 150e6
 set f_out_4 = 212.8e6
 set current_2 = 3.1e-4
@@ -41,6 +41,11 @@ if abs(fmax_ratio - 1.4) lt 1e-4
   echo "check ceiling ratio = pass"
 else
   echo "check ceiling ratio = fail $&fmax_ratio"
+end
+if abs(rest_ratio - 0.9125000) lt 1e-5
+  echo "check rest ratio = pass"
+else
+  echo "check rest ratio = fail $&rest_ratio"
 end
 if abs(iq_ua - 310) lt 0.01
   echo "check current = pass"
