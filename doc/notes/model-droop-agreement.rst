@@ -1,0 +1,99 @@
+Model droop against transistors
+===============================
+
+The loop model (``model/ddr_loop_model.sv``) runs the controller RTL in Icarus around a
+real-number loop: a first-order sense lag, a linear ring gain between the clamps, two sampled
+taps, the switch array, the 1 ohm source and the output capacitor. ``benches/model.tcl`` runs the
+block benches at the same corner first and passes their figures in:
+
+=================================== ===================================== =========
+Model figure                        Printed by                            Bench
+=================================== ===================================== =========
+f0, rest ratio, KVCO, clamp ratios  f0_mhz, rest_ratio, kvco_mhz_per_v,   ccorange
+                                    fmin_ratio, fmax_ratio
+Tap duty cycles and spacing         tap0_duty_pct, tap2_duty_pct,         ccorange
+                                    tap_spacing
+Quiescent current                   iq_ua                                 ccorange
+Sense lag                           lag_small_ns (as 2.303 tau)           senselag
+Unit resistance at 1.40 and 1.15 V  unit_r_kohm, unit_r_low_kohm          unitres
+Output capacitance                  cout_pf                               unitres
+=================================== ===================================== =========
+
+The load step starts from the same rest phases as ``benches/loadstep.sp`` at that corner, read
+from the bench itself together with its preset code, and the model reports the worse droop as
+``droop_v``. A resting beat is moved into the target state one boundary at a time, each leg after
+the controller has timed out, and the step starts once the controller has timed out in the target
+state, with the beat trimmed to 0.8 of the state. A beat that turns faster than one turn in 128
+REF cycles is kicked into the target state from the state before it and stepped at once, as the
+bench does with a turning beat.
+
+What the model missed
+---------------------
+
+The model drooped 204 mV at ss against 274 mV on transistors. Three causes were found.
+
+The array's headroom. The model drove the array as a resistor of the unit resistance at
+VOUT = 1.40 V. At ss (1.62 V, -40 C) a unit has only 0.22 V across it at rest, and at the bottom
+of the droop, near 1.15 V, its resistance is 3.58 kohm instead of 2.78 kohm, 29 % higher (17 % at
+tt and 12 % at ff). The linear model therefore gave the code that stops the droop far more current
+than the transistors carry, and the droop stopped early. ``unitres`` now also holds a segment at
+VOUT = 1.15 V (``unit_r_low_kohm``), and the model lets the unit conductance fall linearly with
+headroom through the two points, which is the square law in triode, held at its peak beyond it.
+
+The controller law. The model's own parameter defaults were still those of the first cut
+(KP 2048 in plain units, code floor 4), while ``rtl/ddr_ctrl.sv`` runs KP 4096 scaled by
+min(code, 4)/4 with a code floor of 1. The model now takes the RTL's values.
+
+The rest phase. The model kicked the OUT phase 0.75 us ahead of the step and took the worst of
+20 kicks, without knowing which state and prior direction the controller held.
+
+With the ss block figures of the run below and the two ss rest phases, the model drooped 204 mV
+with none of the changes, 171 mV with the controller law, 167 mV with the tap figures and the
+224 pF output capacitor as well, and 247 mV with the array's headroom on top. The headroom alone is
+the cause at ss. The rest offset of the ring pair (f_OUT/f_REF of 1.016 at VOUT = VREF at ss)
+moves the droop by a few millivolts, and it sets the model's rest point: the mean VOUT of the model
+at 5 mA reads 1.389 V at ss, as the transistors do.
+
+Figures
+-------
+
+Model figures are from ``signoff sim signoff/demi_droop.toml model --corner X`` on commit 5b681cb,
+with the extracted layout of ddr_vi_pair and ddr_vco_pair and the schematics of the other leaf
+cells. Transistor droops are from the ``.ci/run`` of commit bbf79da on the same netlists.
+
+====== ============= ============= ============ ===============================
+Corner Transistors   Model         Model error  Model droop per rest phase
+====== ============= ============= ============ ===============================
+ss     274 mV        250 mV        -9 %         11 down 240 mV, 10 up 250 mV
+tt     217 mV        245 mV        +13 %        11 up 245 mV, 10 up 201 mV
+ff     211 mV        239 mV        +13 %        11 up 239 mV, 01 up 217 mV
+====== ============= ============= ============ ===============================
+
+The model's efficiency at 8 mA is 97.5 % at ss, 96.2 % at tt and 94.8 % at ff, set by the
+quiescent current.
+
+Gating row and planted fault
+----------------------------
+
+The row ``model_vout_mean_light`` holds the model's mean VOUT at 0.1 mA at ss to the
+specification's 1.40 V +- 45 mV. It reads 1.382 V. The planted fault
+``tests/faults/double_degeneration.patch`` doubles the OUT converter's degeneration. Applied to a
+clone of commit 5b681cb, built with ``make netlists layout`` and run with the same command at ss,
+ccorange printed a rest ratio of 0.888 and KVCO of 222 MHz/V (1.016 and 260 MHz/V without it),
+and the model's mean VOUT at 0.1 mA read 1.462 V, which fails the row.
+
+A row on the model's droop would not catch this slip. The OUT ring's rest offset lifts VOUT by
+about 48 mV, which narrows the array's headroom and raises the code at rest, and the droop fell
+from 250 to 214 mV. With KVCO alone (commit 4614c67, before the model took the rest ratio) the
+droop rose from 247 to 271 mV, which is within the spread between rest phases.
+
+Open points
+-----------
+
+The extracted sense path does not answer as one pole. In the 30 mV steps of ``senselag`` at ff
+the ring ratio covers about 70 % of its change in 15 ns and then creeps, reaching 90 % only at
+59 ns. The model takes one pole from the 90 % time (tau 25.6 ns at ff, 24.6 ns at tt, 9.8 ns at
+ss), so it is too slow early in a droop at tt and ff, and its 5 mA run at ff cycles by 420 mV
+peak to peak where the transistors ripple by 6 to 13 mV. A trial of commit 4614c67 with the ff
+block figures and a 10 ns pole instead gave 180 mV of droop and 9 mV of ripple at 5 mA. A fast
+pole with a slow share, fitted to the sampled response, should mend both.
