@@ -52,7 +52,8 @@ with none of the changes, 171 mV with the controller law, 167 mV with the tap fi
 224 pF output capacitor as well, and 247 mV with the array's headroom on top. The headroom alone is
 the cause at ss. The rest offset of the ring pair (f_OUT/f_REF of 1.016 at VOUT = VREF at ss)
 moves the droop by a few millivolts, and it sets the model's rest point: the mean VOUT of the model
-at 5 mA reads 1.389 V at ss, as the transistors do.
+at 5 mA reads 1.389 V at ss, within the 1.389 to 1.391 V that the transistors give over the
+corners.
 
 Figures
 -------
@@ -90,10 +91,14 @@ droop rose from 247 to 271 mV, which is within the spread between rest phases.
 Open points
 -----------
 
-The extracted sense path does not answer as one pole. In the 30 mV steps of ``senselag`` at ff
-the ring ratio covers about 70 % of its change in 15 ns and then creeps, reaching 90 % only at
-59 ns. The model takes one pole from the 90 % time (tau 25.6 ns at ff, 24.6 ns at tt, 9.8 ns at
-ss), so it is too slow early in a droop at tt and ff, and its 5 mA run at ff cycles by 420 mV
-peak to peak where the transistors ripple by 6 to 13 mV. A trial of commit 4614c67 with the ff
-block figures and a 10 ns pole instead gave 180 mV of droop and 9 mV of ripple at 5 mA. A fast
-pole with a slow share, fitted to the sampled response, should mend both.
+The model's sense lag is one pole from the 90 % time of the 30 mV steps of ``senselag``. On the
+extracted core that time is not set by the early response. At ff the ring ratio covers about 70 %
+of a small step in 15 ns and then wanders by several percent of the step for the next 100 ns, so
+the 90 % point comes at 59 ns (tau 25.6 ns) and at 57 ns at tt (tau 24.6 ns). A least-squares fit
+of one pole to the sampled ratios of both small steps gives 15 ns at ff, 9.5 ns at tt and 10.5 ns
+at ss (9.8 ns from the 90 % time). These fits come from a copy of ``senselag`` on commit 7416d80
+that printed its samples. With the fitted poles the model of commit 5b681cb drooped 181 mV at tt
+and 252 mV at ff, so the agreement at those corners does not improve, and its 5 mA run at ff still
+cycles (321 mV peak to peak against 6 to 13 mV on transistors, 420 mV with the pole of the 90 %
+time). A 10 ns pole at ff gave 9 mV on commit 4614c67. The model therefore still lacks what damps the transistor
+loop at ff, and the 5 mA and light-load figures of the model are not to be trusted there.
