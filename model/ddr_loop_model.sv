@@ -285,14 +285,14 @@ module ddr_loop_model #(
       if (time_s >= t_release) pd = 1'b0;
 
       // Sense path and rings
-      // First-order lag and linear gain between the clamps (ccorange, senselag).
+      // First-order lag and linear gain between the clamps (senselag, ccorange)
       if (!pd) begin
         vsense = vsense + (vout - vsense) * (1.0 - $exp(-t_step / tau_sense));
         f_out = clamp(rest_ratio * f0 + kvco * (vsense - vref), fmin_ratio * f0, fmax_ratio * f0);
         phase_out = phase_out + f_out * t_step;
         phase_ref = phase_ref + f0 * t_step;
 
-        // Sample taps 0 and 2 on the REF edge
+        // Sample taps 0 and 2 on the REF edge (Kundu et al., beat-frequency quantizer, Section II-B)
         if (phase_ref >= 1.0) begin
           phase_ref = phase_ref - 1.0;
           clk = 1'b1;
@@ -304,7 +304,7 @@ module ddr_loop_model #(
         if (phase_ref >= 0.5 && clk) clk = 1'b0;
       end
 
-      // Array in triode, source resistance and output capacitor
+      // Array in triode (unitres), 1 ohm source and output capacitor (unitres)
       i_load = load_at(time_s);
       headroom = vin - vout;
       i_array = pd ? 0.0 : units_applied * unit_current(headroom);

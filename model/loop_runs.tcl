@@ -2,8 +2,6 @@
 
 namespace eval looprun {
     variable root [file normalize [file join [file dirname [info script]] ..]]
-    variable edge 1.0e-6
-    variable phase_stop 1.8e-6
 }
 source [file join $looprun::root model loop_figures.tcl]
 source [file join $looprun::root benches lib figures.tcl]
