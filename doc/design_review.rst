@@ -257,4 +257,29 @@ layout of ddr_vi_pair and ddr_vco_pair, and the README's table lists every row o
 - Finding 23: fout_floor, fout_ceiling, the tap duty rows and the trimmed ratios are met, and
   the worst trimmed sample clamps at 0.68 and 1.37.
 - Finding 24: ``make measure-test`` and ``make block-measure-test`` pass in the same run.
-- Findings 13, 18, 19 and 21 and the model row of finding 24 wait for the flow.
+- Findings 13, 18 and 21, the controller's depth: the ``flow`` bench runs the controller through
+  the stock flow at 4.0 ns with a 5 % derate, at ``ss_n40C_1v60`` and ``ff_n40C_1v95``, without
+  the platform's adder map. The routed design is clean (no routing DRC, antenna, slew,
+  capacitance or fanout violation), but setup misses by 7.6 ns at the slow corner (``signoff sim
+  signoff/demi_droop.toml flow --corner tt`` on commit c4e44a1). The enable path, the registered
+  step products and the p terms each miss by 3 to 7.6 ns, so the restructure that these findings
+  ask for (candidate sums registered a cycle ahead with p folded in, A and B driving only the
+  select, a 4-bit recurrence with the fraction's carry a cycle late) has not been made in the RTL.
+  A trial of that recurrence alone, sized with no placement, reached -0.80 ns at
+  ``ss_n40C_1v60``, so its nibble carry must come from registered terms as well
+  (doc/notes/flow-controller-timing.rst). flow_setup_slack stays in ``signoff/pending``.
+- Finding 19, the samplers' timing: the SDC gives A and B input delays of 0.17 ns (min) and
+  0.41 ns (max) against CK_REF at the macro pin, and hold is met at both corners on the routed
+  design (+0.19 ns at the fast corner, same run).
+- Finding 24, the model row: the model now takes the tap duties, the sense lag, the unit
+  resistance at 1.40 and 1.15 V, the output capacitance and the OUT ring's rest offset from the
+  block benches at each corner, and starts from the load step's own rest phases. Its droop was
+  250, 245 and 239 mV at ss, tt and ff against 274, 217 and 211 mV on transistors (``signoff sim
+  signoff/demi_droop.toml model --corner X`` on commit 5b681cb, doc/notes/model-droop-agreement.rst).
+  The gating row model_vout_mean_light holds the model's mean VOUT at 0.1 mA at ss, and the
+  doubled degeneration moves it from 1.382 to 1.462 V, so that fault is caught by a model figure.
+- The routed controller's power, found with the flow: its clock tree and register clock pins alone
+  draw about 2.1 mW at ff, about 1.1 mA from 1.95 V, which the quiescent bench omits because the
+  controller runs in d_cosim. The macro with this controller misses the 350 uA quiescent row, and
+  the item stands in ``signoff/pending`` until the controller's clock is gated at rest
+  (doc/notes/flow-controller-power.rst).
