@@ -90,6 +90,11 @@ Operating conditions
 Below 0.1 mA the loop still regulates, but one switch unit carries far more current than the
 load, so the ripple was only judged down to 0.1 mA.
 
+The load steps of the table start from 1 mA. A step to 8 mA from 0.1 mA is not handled: the code
+rests at zero or one unit there, and the step law, which scales each step by the present code,
+climbs too slowly, so VOUT collapses before it recovers (the lightload_droop row and the light-load
+curve below). Keep at least 1 mA on VOUT ahead of a large step.
+
 Using the macro
 ---------------
 
@@ -122,6 +127,17 @@ OpenROAD flow. Rows marked missed are not met by this release, and each is liste
 in the open items of the project (signoff/pending).
 
 .. include:: datasheet_rows.rst
+
+Supply current
+--------------
+
+The quiescent_1ma row holds the analog blocks, the beat samplers and the array drivers, with the
+controller in d_cosim, which draws no current. The routed controller adds its own current, mostly
+its clock: its clock tree and register clock pins alone draw about 2.1 mW at ff (about 1.1 mA
+from 1.95 V), from an OpenSTA session on the routed design of the ``flow`` bench (note
+"Controller clock power at rest"). With the controller, the macro therefore misses its 350 uA
+quiescent row, and the controller_power row gives the routed controller's power at rest. The
+power-down current includes the controller as kit cells with its reset asserted.
 
 Typical curves
 --------------
