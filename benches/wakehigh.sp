@@ -1,10 +1,11 @@
-demi-droop wake from VOUT near VIN, worst trim skew
+demi-droop wake from VOUT near VIN, most skewed trim sample
 
 .param preset_code=4 pd_release=20n supply_ripple=0
 .include loop_fixture.spice
 
 * Start VOUT at VIN, since the array discharges it in power-down. The short pd pulse leaves it
-* there, so the wake meets the clamp ceiling with the skew of the trim codes below.
+* there, so the wake meets the clamp ceiling with the sample's trim skew. benches/wakehigh.tcl sets
+* the mismatch sample and its trim codes.
 .ic v(vout)={vdd}
 
 * 2 mA from the release of pd
@@ -14,11 +15,6 @@ iload vout 0 pwl(0 0 {pd_release} 0 {pd_release+10n} 2m)
 
 .control
 save vout
-
-* Set the widest trim skew that the trim_inside row allows, OUT ring fastest
-alterparam trim_ref_code = 13
-alterparam trim_out_code = 3
-reset
 run
 
 meas tran vout_start_v find v(vout) at=20n
