@@ -1,10 +1,13 @@
 demi-droop load release, 8 to 1 mA in 0.5 us
 
-.param preset_code=4 pd_release=20n supply_ripple=0
+* The preset is the 8 mA rest code of each corner, so the loop rests at 8 mA well before the
+* release and the overshoot counts from rest, not from the recovery of a ramp after the wake.
+.param preset_code={vdd < 1.71 ? 105 : vdd > 1.89 ? 28 : 47} pd_release=20n supply_ripple=0
 .include loop_fixture.spice
 
-* load, ramped in after wake, then the release
-iload vout 0 pwl(0 0 0.05u 0 0.85u 8m 1u 8m 1.5u 1m)
+* VOUT starts at 1.40 V, 8 mA from wake, then the release
+.ic v(vout)=1.40
+iload vout 0 pwl(0 0 20n 0 70n 8m 1u 8m 1.5u 1m)
 
 .tran 50p 6u
 

@@ -7,10 +7,7 @@ module ddr_ctrl_cosim (
   output wire [11:0] dout   // seg[6:0], bin[3:0], dither
 );
 
-  ddr_ctrl #(
-    .P_CAP(8),
-    .P_SHIFT(3)
-  ) controller (
+  ddr_ctrl controller (
     .clk(din[9]),
     .pd(din[10]),
     .a(din[8]),
