@@ -7,7 +7,11 @@ module ddr_ctrl_cosim (
   output wire [11:0] dout   // seg[6:0], bin[3:0], dither
 );
 
-  ddr_ctrl controller (
+  ddr_ctrl #(
+    .KP(5461),
+    .P_CAP(6),
+    .P_SHIFT(3)
+  ) controller (
     .clk(din[9]),
     .pd(din[10]),
     .a(din[8]),
