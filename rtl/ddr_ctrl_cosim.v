@@ -8,9 +8,9 @@ module ddr_ctrl_cosim (
 );
 
   ddr_ctrl #(
-    .KP(5461),
-    .P_CAP(6),
-    .P_SHIFT(3)
+    .KP(2048),
+    .P_CAP(2),
+    .P_SHIFT(1)
   ) controller (
     .clk(din[9]),
     .pd(din[10]),
