@@ -7,11 +7,7 @@ module ddr_ctrl_cosim (
   output wire [11:0] dout   // seg[6:0], bin[3:0], dither
 );
 
-  ddr_ctrl #(
-    .KP(2048),
-    .P_CAP(2),
-    .P_SHIFT(1)
-  ) controller (
+  ddr_ctrl controller (
     .clk(din[9]),
     .pd(din[10]),
     .a(din[8]),
