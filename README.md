@@ -213,10 +213,10 @@ The controller's benches run on their own with `make ctrl-test`, and at one prop
 |---|---|---|
 | regulate | mean VOUT, ripple | 5 mA, mean and peak to peak over 4 to 6 us |
 | loadstep | droop, settling to 2 % | 1 to 8 mA in 0.5 us, started between 0.8 and 1.8 us once the beat holds the rest phase, the two worst phases of the sweep at each corner |
-| release | settling to 2 %, overshoot | 8 to 1 mA in 0.5 us at 1 us |
+| release | settling to 2 %, overshoot | 8 to 1 mA in 0.5 us at 1 us, from rest at 8 mA with the 8 mA rest code as preset |
 | lightload | mean VOUT, ripple, droop of the step back | 8 to 0.1 mA in 0.5 us at 1 us, window 3 to 5 us, back to 8 mA in 0.5 us at 5 us |
 | wakestep | droop | wake at 2 mA (700 ohm), then 2 to 8 mA in 0.5 us at 3 us |
-| wakehigh | time into 1.40 V +- 3 %, VOUT at wake | 2 mA, VOUT from VIN, trim_ref 13 and trim_out 3 |
+| wakehigh | time into 1.40 V +- 3 %, VOUT at wake | command bench: 2 mA, VOUT from VIN, at ff with the mismatch of vcopair sample 6 and its found codes (trim_ref 15, trim_out 0) |
 | startup | pd falling to the first CK_REF rising edge | divider, converters, rings and samplers alone |
 | wake | time to 3 % of the final VOUT | 700 ohm (2 mA), pd falls at 0.1 us, VOUT from 0 V |
 | quiescent | VIN current less the load | 1 mA, averaged over 4 to 6 us |
@@ -232,4 +232,5 @@ The controller's benches run on their own with `make ctrl-test`, and at one prop
 
 Every loop bench feeds VIN through 1 ohm, VREF through 1 kohm, and pd, trim and preset pins through
 1 kohm. A loop bench starts in power-down with no load, releases pd after 20 ns with the preset
-code 4, and ramps its load in after wake.
+code 4, and ramps its load in after wake. The load step and the release instead start from
+rest, with the rest code of their starting load as preset and VOUT at 1.40 V.
