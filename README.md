@@ -216,8 +216,9 @@ adders and a multiplier deep (doc/notes/flow-controller-timing.rst).
 The project needs `signoff`, the sign-off command installed on the build machines. It judges the
 benches against the locked limits of the specification and is the project's only sign-off: a run is
 signed off only when its last line reads SIGNOFF PASS. It also needs ngspice 45 with d_cosim, xschem,
-Verilator, Icarus Verilog, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, Tcl and the
-sky130A PDK under `$PDK_ROOT`.
+Verilator, Icarus Verilog, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, Tcl with
+tcllib and the sky130A PDK under `$PDK_ROOT`. The datasheet's curves also need gnuplot, which CI
+does not run.
 
 ## Testing
 
@@ -227,7 +228,8 @@ Run the whole check from the repository's root:
 
 It netlists the schematics, builds the controller for d_cosim and as kit cells, runs the project's
 own tests (the controller's summary parser, the measurement scripts, the block bench measurements,
-the figure reader, the flow report reader and the sense lag measurement), and then runs
+the figure reader, the flow report reader, the sense lag measurement and the datasheet scripts),
+and then runs
 `signoff run` on each configuration in `signoff/`. The items that are not met yet are listed in
 `signoff/pending` and printed by CI; while any stands there, signoff ends with SIGNOFF OPEN, not
 SIGNOFF PASS.
@@ -245,6 +247,15 @@ While working, you can run one bench at one corner:
 
     make all
     signoff sim signoff/demi_droop.toml regulate --corner tt
+
+The datasheet (doc/datasheet.rst) takes its table and curves from a whole run. After `signoff
+run signoff/demi_droop.toml`, or a CI run whose build folder you name in DATASHEET_BUILD, run:
+
+    make datasheet DATASHEET_RUN=".ci/run on a clean clone of commit abc1234"
+
+It runs the f_OUT/f_REF sweep of benches/datasheet.toml at tt, ss and ff, draws the curves into
+doc/plots/ with scripts/datasheet_plots.tcl, and writes the table doc/datasheet_rows.rst with
+scripts/datasheet_table.tcl. Both files are generated and committed with their generators.
 
 The load step's rest phases are swept with `make droop-sweep`, which runs `loadstep` at tt, ss
 and ff with each of the eight rest phases and writes its table into
