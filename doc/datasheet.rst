@@ -136,15 +136,17 @@ controller in d_cosim, which draws no current. The routed controller adds its ow
 its clock: its clock tree and register clock pins alone draw about 2.1 mW at ff (about 1.1 mA
 from 1.95 V), from an OpenSTA session on the routed design of the ``flow`` bench (note
 "Controller clock power at rest"). With the controller, the macro therefore misses its 350 uA
-quiescent row, and the controller_power row gives the routed controller's power at rest. The
+quiescent row. The controller_power row gives the routed controller's power at rest at the fast
+corner, with A and B changing once in 64 cycles, at the CK_REF rate of about 150 MHz. The
 power-down current includes the controller as kit cells with its reset asserted.
 
 Typical curves
 --------------
 
-The curves come from the same run as the table, except f_OUT/f_REF against VOUT, which comes from
-``make datasheet-plots`` on the same commit. Every loop curve is simulated on the extracted sense
-core.
+The curves come from the same run as the table, drawn by ``scripts/datasheet_plots.tcl``, except
+f_OUT/f_REF against VOUT, which comes from ``signoff sim benches/datasheet.toml fratio --corner
+tt,ss,ff`` on commit 6a921db, whose circuits are those of the table's run. Every curve is
+simulated on the extracted sense core.
 
 .. figure:: plots/load_step.png
 
@@ -157,7 +159,9 @@ core.
 
 .. figure:: plots/light_load.png
 
-   Release from 8 to 0.1 mA at 1 us, regulation at 0.1 mA, and the step back to 8 mA at 5 us.
+   Regulation at 0.1 mA after a release from 8 mA at 1 us, over the window of the light-load
+   rows. The same run steps back to 8 mA at 5 us, where the bench's ideal current load pulls VOUT
+   below 0 V before the array catches up.
 
 .. figure:: plots/fratio.png
 

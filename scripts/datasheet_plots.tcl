@@ -179,8 +179,8 @@ if {[catch {
         "set xrange \[-0.2:2\]" plots::step_time
     plots::transient $run wake $output wake "Wake-up at 2 mA, pd falls at 0.1 us" \
         "set xrange \[0:2\]" plots::no_shift
-    plots::transient $run lightload $output light_load "Release from 8 to 0.1 mA at 1 us, and back at 5 us" \
-        "set xrange \[0:6\]" plots::no_shift
+    plots::transient $run lightload $output light_load "Ripple at 0.1 mA after a release from 8 mA at 1 us" \
+        "set xrange \[2:5\]\nset yrange \[1.30:1.50\]" plots::no_shift
     plots::ratio $fratio $output
     plots::offsets $run $output
 } message]} {

@@ -134,7 +134,10 @@ foreach row $rows {
         }
         set value [dict get $report figures spec.$name]
         set unit [expr {[dict exists $row unit] ? " [dict get $row unit]" : ""}]
-        set corner [expr {[dict exists $row corners] ? [string map {\[ "" \] "" \" ""} [dict get $row corners]] : "worst of tt, ss, ff"}]
+        set corner [expr {[dict exists $row corners] ? [string map {\[ "" \] "" \" ""} [dict get $row corners]] : "signoff's figure over tt, ss, ff"}]
+        if {$bench eq "flow"} {
+            set corner "fast library, at rest"
+        }
         lappend lines [list $name [dict get $row about] "reported" "[format %.4g $value]$unit" $corner "reported" $source]
         continue
     }

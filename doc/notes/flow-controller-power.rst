@@ -33,4 +33,5 @@ of the recurrence for timing removes most of the product registers. The quiescen
 carry the controller as cells or as a current taken from the routed design.
 
 The ``flow`` bench now reports power_uw with A and B toggling once in 64 cycles and pd and preset
-held, the controller at rest.
+held, the controller at rest. In ``.ci/run`` on a clean clone of commit 6a921db it gave 5.71 mW
+at the CK_REF rate and 7.24 mW at 250 MHz, at the fast corner, on the routed design.

@@ -34,52 +34,16 @@ Solid-State Circuits, 2018), Sections III to V.
 
 ## Results
 
-Every figure below is from `.ci/run` on a clean clone of commit bbf79da (its `signoff run
-signoff/demi_droop.toml`, 39 minutes in all), with the extracted layout of ddr_vi_pair
-and ddr_vco_pair and the other leaf cells from their schematics, at tt (1.80 V, 27 C), ss
-(1.62 V, -40 C) and ff (1.98 V, 85 C). Each figure is the worst over the corners that its row
-names. The rows of the OpenROAD flow were run apart from that CI run (see Controller flow), and
-the open items with their reasons are in `signoff/pending`.
-
-| Row | Figure | Status |
-|---|---|---|
-| regulation_tt | 1.390404 V (at least 1.355, at most 1.445) at tt | met |
-| vout_mean_5ma | 1.389279 V (at least 1.355, at most 1.445) at ff; 3 values from 1.3893 to 1.3914 | met |
-| ripple_5ma | 0.01258094 V (at most 0.025) at tt; 3 values from 0.0063096 to 0.012581 | met |
-| droop | 0.273673 V (at most 0.2) at ss; 3 values from 0.21113 to 0.27367, 3 outside | missed |
-| settle | 0.554476 us (at most 4) at ss; 3 values from 0.50483 to 0.55448 | met |
-| release_settle | 4.99588 us (at most 4) at ff; 3 values from 0.7439 to 4.9959, 1 outside | missed |
-| wake | 0.791999 us (at most 5) at ff; 3 values from 0.25134 to 0.792 | met |
-| pd_current | 1.36882 uA (at most 10) at ff | met |
-| quiescent_1ma | 322.631 uA (at most 350) at tt | met |
-| vco_offset_trimmed | 6.52146 mV (at most 15) at tt sample 18; 20 values from 0.0060159 to 6.5215 | met |
-| ctrl_failures | 0 (at most 0) at tt | met |
-| ctrl_checks | 320232 (at least 1) at tt | met |
-| ctrl_reset_unknowns | 0 (at most 0) at tt | met |
-| dff_resolve | 0.73661 ns (at most 1) at ss; 3 values from 0.35117 to 0.73661 | met |
-| unit_r | 2.77533 kohm (at most 2.9) at ss temp=-40; 6 values from 1.9556 to 2.7753 | met |
-| array_gate_edge | 0.24533 ns (at most 0.5) at ss; 3 values from 0.1612 to 0.24533 | met |
-| array_pd_leak | 0.589616 uA (at most 3) at ff | met |
-| kvco | 230.425 MHz/V (at least 250) at ss temp=85; 6 values from 230.43 to 417.9, 1 outside | missed |
-| fout_floor | 0.692895 (at least 0.55) at ff; 3 values from 0.6929 to 0.7395 | met |
-| fout_ceiling | 1.22251 (at most 1.45) at ff; 3 values from 1.1736 to 1.2225 | met |
-| tap0_duty | 49.2654 % (at least 47, at most 53) at tt; 3 values from 49.265 to 49.495 | met |
-| tap2_duty | 52.0206 % (at least 47, at most 53) at ff; 3 values from 49.191 to 52.021 | met |
-| fout_floor_trimmed | 0.678033 (at least 0.55) at tt sample 3; 20 values from 0.67803 to 0.79704 | met |
-| fout_ceiling_trimmed | 1.36835 (at most 1.45) at tt sample 13; 20 values from 1.0601 to 1.3683 | met |
-| fout_high_trimmed | 1.05583 (at least 1.05) at tt sample 12; 20 values from 1.0558 to 1.3467 | met |
-| trim_inside | 0 (at least 2) at tt sample 6; 20 values from 0 to 7, 1 outside | missed |
-| ring_mismatch | 8.524011 % (at most 2) at tt, sigma of 20 samples | missed |
-| sense_lag | 58.9679 ns (at most 20) at ff; 3 values from 40.277 to 58.968, 3 outside | missed |
-| droop_loaded_wake | 0.117611 V (at most 0.2) at ss | met |
-| release_overshoot | 0.202086 V (at most 0.2) at ss; 3 values from 0.11163 to 0.20209, 1 outside | missed |
-| lightload_mean | 1.38218 V (at least 1.355, at most 1.445) at ff; 6 values from 1.3822 to 1.3889 | met |
-| lightload_ripple | 0.02272532 V (at most 0.025) at ff; 6 values from 0.0079605 to 0.022725 | met |
-| wake_from_vin | 5.98 us (at most 5) at ff | missed |
-| startup_time | 19.7585 ns (at most 50) at ff; 3 values from 17.153 to 19.759 | met |
-| model_droop_error_tt | 0.14649 (at most 0.2) | met |
-| model_droop_error_ss | 0.25656 (at most 0.2) | missed |
-| model_droop_error_ff | 0.01164 (at most 0.2) | met |
+The datasheet (doc/datasheet.rst) lists every row with its limit, figure, corner, status and
+source, from `.ci/run` on a clean clone of commit 6a921db (its `signoff run
+signoff/demi_droop.toml`), with the extracted layout of ddr_vi_pair and ddr_vco_pair and the
+other leaf cells from their schematics, at tt (1.80 V, 27 C), ss (1.62 V, -40 C) and ff (1.98 V,
+85 C). The main function is met: the mean VOUT at 5 mA, its ripple, the settling after the load
+step, the wake, the quiescent and power-down currents and the trimmed offset. The load step
+droops 274 mV at ss against 200 mV, and the sense lag, KVCO at ss and 85 C, the ring mismatch
+and the controller's setup slack at the slow corner miss too. The model's droop lies within 20 %
+of the transistor droop at every corner. Each open item, with its figure and the attempts made,
+is in `signoff/pending`.
 
 ## Running it
 
@@ -177,13 +141,15 @@ reports with `benches/lib/flow_reports.tcl`: the period and the derate from the 
 worst setup and hold slack of both corners from a report that `flow/corners.tcl` writes after
 routing, the routing DRC and antenna counts from the routing log, the slew, capacitance and fanout
 violations from the final report, and the routed power at the fast corner at 150 MHz (the CK_REF
-rate) and at 250 MHz. A report that is missing or cannot be read fails the bench. It takes 10 to
+rate) and at 250 MHz, with A and B changing once in 64 cycles and pd and preset held, the
+controller at rest. A report that is missing or cannot be read fails the bench. It takes 10 to
 13 minutes on two threads:
 
     signoff sim signoff/demi_droop.toml flow --corner tt
 
-The corner is only a label here, since the flow sets its own Liberty corners. The last run (that
-command on commit c4e44a1) gave the figures below. The routed design is clean and meets hold, but
+The corner is only a label here, since the flow sets its own Liberty corners. The figures below
+are from `.ci/run` on a clean clone of commit 6a921db, and the slack of each corner from that
+command on commit c4e44a1, whose controller is the same. The routed design is clean and meets hold, but
 setup misses by about 7.6 ns at the slow corner, because the controller's paths are still several
 adders and a multiplier deep (doc/notes/flow-controller-timing.rst).
 
@@ -194,8 +160,11 @@ adders and a multiplier deep (doc/notes/flow-controller-timing.rst).
 | setup_slack_ns | -7.645 (slow), +0.742 (fast) |
 | hold_slack_ns | +0.252 (slow), +0.192 (fast) |
 | violations | 0 |
-| power_uw | 11300 at 150 MHz, fast corner, default switching activity |
-| power_250mhz_uw | 13000 |
+| power_uw | 5710 at 150 MHz, fast corner, at rest |
+| power_250mhz_uw | 7240 |
+
+The clock tree and the register clock pins alone draw about 2.1 mW at ff, which the quiescent
+bench does not hold, since the controller runs in d_cosim there (doc/notes/flow-controller-power.rst).
 
 ## Layout of the repository
 
