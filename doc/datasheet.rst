@@ -7,8 +7,9 @@ you need no external capacitor. It is meant for a power-gated logic island that 
 milliamps and wakes often.
 
 The loop measures its error in time. VREF and VOUT are each divided to 0.8 V and converted to a
-current that starves a five-stage ring oscillator, so each ring runs near 150 MHz at rest and the
-OUT ring moves by about 300 MHz per volt of VOUT. The REF ring's clock, CK_REF, samples two taps
+current that starves a five-stage ring oscillator. On the drawn rings each ring rests at 95 to
+162 MHz over the corners and both ends of the temperature range, and the OUT ring moves by 230 to
+418 MHz per volt of VOUT (ccorange in the table's run). The REF ring's clock, CK_REF, samples two taps
 of the OUT ring 72 degrees apart in two flip-flops. Their outputs step through four states at the
 beat frequency |f_REF - f_OUT|; the direction of the steps gives the sign of the error, and the
 time between them its size. A controller on CK_REF turns each change into a step on a 128-unit
@@ -46,7 +47,8 @@ Pins
    * - trim_ref[3:0], trim_out[3:0]
      - input
      - Ring trim codes, VIN levels. Each bit adds a binary-weighted MIM load to one node of its
-       ring, about 1.5 % of f0 for the least significant bit.
+       ring. The least significant bit is sized for 1.3 to 1.8 % of f0; its step was not
+       measured on its own.
    * - preset[6:0]
      - input
      - Array code loaded when pd falls.
@@ -106,7 +108,8 @@ reaches 3 % of 1.40 V within a microsecond at 2 mA from 0 V.
 
 Find the trim codes once at test, at 27 C, by comparing the two rings with both inputs at
 1.40 V (the vcopair bench does this search), and hold them at every corner. With the codes found,
-the offset between VOUT and VREF that the rings leave is at most half a trim step, about 4 mV.
+the offset that the rings leave was at most 6.5 mV over 20 mismatch samples at tt, against the
+15 mV of the vco_offset_trimmed row (the table's run).
 
 In power-down the divider's foot is off, so an unloaded VOUT floats up toward VIN on the array's
 leakage. The clamp of the ring currents keeps f_OUT/f_REF inside the alias window for any VOUT
@@ -193,8 +196,9 @@ What was not run
 
 - The macro is not drawn as a whole. Only ddr_vi_pair and ddr_vco_pair have layouts, and their
   extraction holds capacitance only, no resistance or inductance.
-- The loop benches run with nominal devices. Mismatch is only simulated in the vcopair bench (20
-  samples at tt), and its trim codes are applied to the loop only through the wake from VIN.
+- The loop benches run with nominal devices. Mismatch is simulated in the vcopair bench (20
+  samples at tt) and in the wake from VIN, which runs with the mismatch of the sample whose trim
+  codes lie furthest apart (sample 6) and its found codes, taken by hand from the vcopair run.
 - The crossings of the ranges (slow and cold at high VIN, fast and hot at low VIN, and the
   passives against the transistors) run block benches only, outside CI, with ``make crossings``.
 - The full sweep of eight rest phases runs outside CI, with ``make droop-sweep``. CI runs the two
