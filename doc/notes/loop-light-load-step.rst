@@ -9,10 +9,10 @@ this gates nothing, but the loop fails its function there.
 
 The cause is the step law. At 0.1 mA the code rests at zero or one unit, and every step is the
 code times g(P) with the code floored at one unit, so the code needs many quarters to reach the
-tens of units that 8 mA needs, while the beat already aliases toward the clamp floor.
+tens of units that 8 mA needs.
 
 Not fixed. The candidates are a larger code floor in the step product only while the gap is short
 (large error), or a step that saturates at a fixed number of units once two changes come close
 together. Either must keep the light-load ripple row, which the code floor of one unit was chosen
-for (note "Light-load limit cycle of the step law"). The datasheet tells users to keep at least 1 mA on VOUT ahead
-of a large step.
+for (note "Light-load limit cycle of the step law"). The datasheet tells users to keep at least
+1 mA on VOUT ahead of a large step.
