@@ -30,6 +30,7 @@ module ddr_ctrl_tb;
   );
 
   int beat_list[7] = '{5, 6, 8, 12, 20, 40, 60};
+  int spacings[2] = '{1, 2};
   int count_before;
   int checks = 0;
   int failures = 0;
@@ -387,6 +388,35 @@ module ddr_ctrl_tb;
     phase = phase + shift;
   endtask
 
+  // Cross into the next state in the drift direction, 0.04 past its boundary
+  // Up in code is a falling phase, down in code a rising one.
+  task automatic step_over(input int direction, input int states = 1);
+    repeat (states) begin
+      if (direction > 0) phase = $floor(phase) + state_start(phase) - 0.04;
+      else phase = $floor(phase) + state_end(phase) + 0.04;
+    end
+  endtask
+
+  // Two changes one or two cycles apart in one direction, the second of one or two quarters
+  task automatic pair(input string name, input int spacing, input int direction, input int second = 1);
+    int moves_before, doubles_before;
+    drift({name, "_setup"}, direction > 0 ? -20 : 20, 30, direction);
+    center();
+    trend = 2;
+    cycles(6);
+    trend = direction;
+    moves_before = moves;
+    doubles_before = doubles;
+    step_over(direction);
+    cycles(spacing);
+    step_over(direction, second);
+    cycles(4);
+    check(moves - moves_before == 2, $sformatf("%0d steps for two changes %0d cycles apart", moves - moves_before, spacing));
+    if (second == 2) check(doubles == doubles_before + 1, "no double change in the pair");
+    $display("case %s: %0d steps for changes %0d cycles apart, code %0.3f, p %0d", name, moves - moves_before,
+             spacing, dut.accumulator / LSB, dut.proportional);
+  endtask
+
   task automatic wake(input int code, input real start);
     comparing = 0;
     if (clock_on) begin
@@ -556,6 +586,14 @@ module ddr_ctrl_tb;
     drift("phase_162_up", -1.0 / 0.45, 16, 1);
     drift("turn_down", 20, 40, -1);
     drift("phase_162_down", 1.0 / 0.45, 16, -1);
+
+    // Changes one and two cycles apart
+    foreach (spacings[i]) begin
+      pair($sformatf("pair_up_%0d", spacings[i]), spacings[i], 1);
+      pair($sformatf("pair_down_%0d", spacings[i]), spacings[i], -1);
+      pair($sformatf("pair_up_double_%0d", spacings[i]), spacings[i], 1, 2);
+      pair($sformatf("pair_down_double_%0d", spacings[i]), spacings[i], -1, 2);
+    end
 
     // Saturate at zero
     wake(60, 0.1);

@@ -3,22 +3,12 @@
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root benches ctrl.tcl]
 
-set passed 0
-set failed 0
+set report_prefix "summary parser"
+source [file join $root tests lib report.tcl]
 
 proc case_log {name} {
     set path [file join $::root tests cases ctrl_$name.log]
     return [list $name [read_log $path]]
-}
-
-proc report {name good detail} {
-    if {$good} {
-        incr ::passed
-        puts "ok $name"
-    } else {
-        incr ::failed
-        puts "FAIL $name: $detail"
-    }
 }
 
 # Expect the three summary lines
@@ -80,5 +70,4 @@ expect_sweep sweep sweep {{failures = 2} {checks = 128224} {reset_unknowns = 0}}
 expect_sweep_error sweep_partial sweep_partial "*ctrl_sweep_partial/kp0/icarus.log: log missing"
 expect_sweep_error sweep_unswept sweep_unswept "*ctrl_sweep_unswept: no KP sweep logs"
 
-puts "summary parser: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+report_summary

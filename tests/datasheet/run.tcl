@@ -5,19 +5,8 @@ set cases [file join $root tests cases]
 set work [file join $root build tests datasheet]
 file mkdir $work
 
-set passed 0
-set failed 0
-
-proc report {name ok detail} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "datasheet tests: $name passed"
-    } else {
-        incr failed
-        puts "datasheet tests: $name FAILED: $detail"
-    }
-}
+set report_prefix "datasheet tests"
+source [file join $root tests lib report.tcl]
 
 proc run_script {script args} {
     global root
@@ -61,5 +50,4 @@ lassign [run_script datasheet_plots.tcl [file join $cases datasheet_run_garbled]
              [file join $cases datasheet_run_garbled] $work] status output
 report plots_garbled [expr {$status != 0 && [string match "*unreadable line*nan-ish*" $output]}] $output
 
-puts "datasheet tests: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+report_summary

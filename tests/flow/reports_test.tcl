@@ -6,19 +6,8 @@ source [file join $root benches lib flow_reports.tcl]
 set cases [file join $root tests cases]
 set good [file join $cases flow_good]
 set work [file join $root build tests flow]
-set passed 0
-set failed 0
-
-proc report {name ok detail} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "flow tests: $name passed"
-    } else {
-        incr failed
-        puts "flow tests: $name FAILED: $detail"
-    }
-}
+set report_prefix "flow tests"
+source [file join $root tests lib report.tcl]
 
 # Copy the good run with one file replaced, or left out where the replacement is empty
 proc variant {name file replacement} {
@@ -72,5 +61,4 @@ foreach {name file replacement expected} {
     report $name [expr {$code == 1 && [string match *$expected* $message]}] $message
 }
 
-puts "flow tests: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+report_summary

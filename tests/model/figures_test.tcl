@@ -3,20 +3,8 @@
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root benches lib figures.tcl]
 
-set passed 0
-set failed 0
-
-# Report one case
-proc report {name ok detail} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "figure tests: $name passed"
-    } else {
-        incr failed
-        puts "figure tests: $name FAILED: $detail"
-    }
-}
+set report_prefix "figure tests"
+source [file join $root tests lib report.tcl]
 
 proc case_text {name} {
     global root
@@ -42,5 +30,4 @@ foreach {name expected} {
     report $name [expr {$ok && [string match *$expected* $message]}] $message
 }
 
-puts "figure tests: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+report_summary

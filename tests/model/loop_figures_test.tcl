@@ -3,20 +3,8 @@
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root model loop_figures.tcl]
 
-set passed 0
-set failed 0
-
-# Report one case
-proc report {name ok detail} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "model figure tests: $name passed"
-    } else {
-        incr failed
-        puts "model figure tests: $name FAILED: $detail"
-    }
-}
+set report_prefix "model figure tests"
+source [file join $root tests lib report.tcl]
 
 proc near {value expected} {
     return [expr {abs($value - $expected) < 1e-9}]
@@ -55,5 +43,4 @@ foreach {name script expected} {
     report $name [expr {$ok && [string match *$expected* $message]}] $message
 }
 
-puts "model figure tests: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+report_summary

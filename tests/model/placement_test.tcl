@@ -10,20 +10,8 @@ foreach tool {iverilog vvp} {
     }
 }
 
-set passed 0
-set failed 0
-
-# Report one case
-proc report {name ok detail} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "model placement tests: $name passed"
-    } else {
-        incr failed
-        puts "model placement tests: $name FAILED: $detail"
-    }
-}
+set report_prefix "model placement tests"
+source [file join $root tests lib report.tcl]
 
 proc case_path {name} {
     global root
@@ -82,5 +70,4 @@ report "phase out of range" [expr {$ok && [string match "*no rest phase*" $messa
 set ok [expr {[catch {exec vvp -n $image {*}$block +phase=8} message] == 1}]
 report "model refuses a phase out of range" [expr {$ok && [string match "*no rest phase 8*" $message]}] $message
 
-puts "model placement tests: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+report_summary

@@ -7,20 +7,8 @@ if {[auto_execok ngspice] eq ""} {
 }
 source [file join $root benches lib figures.tcl]
 
-set passed 0
-set failed 0
-
-# Report one case
-proc report {name ok detail} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "unit low tests: $name passed"
-    } else {
-        incr failed
-        puts "unit low tests: $name FAILED: $detail"
-    }
-}
+set report_prefix "unit low tests"
+source [file join $root tests lib report.tcl]
 
 # Run the decks with the settings that signoff gives the benches
 set work [file join $root build tests model unit_low]
@@ -62,5 +50,4 @@ foreach {name expected} {missing "figures found 01" open "no current"} {
         "exit $status, [lindex [regexp -inline -line {^Error.*$} $output] 0]"
 }
 
-puts "unit low tests: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+report_summary
