@@ -266,8 +266,13 @@ layout of ddr_vi_pair and ddr_vco_pair, and the README's table lists every row o
   ask for (candidate sums registered a cycle ahead with p folded in, A and B driving only the
   select, a 4-bit recurrence with the fraction's carry a cycle late) has not been made in the RTL.
   A trial of that recurrence alone, sized with no placement, reached -0.80 ns at
-  ``ss_n40C_1v60``, so its nibble carry must come from registered terms as well
-  (doc/notes/flow-controller-timing.rst). flow_setup_slack stays in ``signoff/pending``.
+  ``ss_n40C_1v60``, and a second trial in plain flip-flops with the select indexed by position
+  -0.79 ns, where routing costs the whole controller about 0.9 ns more than such sizing, so a
+  one-cycle recurrence of a 4-bit add, its segment move and the select does not fit 4 ns at that
+  corner (doc/notes/flow-controller-timing.rst). flow_setup_slack stays in ``signoff/pending``
+  with three attempts recorded. The controller bench now has cases of two changes one and two
+  cycles apart, single and double, up and down, and passes in Verilator and Icarus at every KP
+  of its sweep (``make ctrl-test`` on commit 21c3d97).
 - Finding 19, the samplers' timing: the SDC gives A and B input delays of 0.17 ns (min) and
   0.41 ns (max) against CK_REF at the macro pin, and hold is met at both corners on the routed
   design (+0.19 ns at the fast corner, same run).
@@ -283,6 +288,7 @@ layout of ddr_vi_pair and ddr_vco_pair, and the README's table lists every row o
   ff, and all three planted faults were caught.
 - The routed controller's power, found with the flow: its clock tree and register clock pins alone
   draw about 2.1 mW at ff, about 1.1 mA from 1.95 V, which the quiescent bench omits because the
-  controller runs in d_cosim. The macro with this controller misses the 350 uA quiescent row, and
-  the item stands in ``signoff/pending`` until the controller's clock is gated at rest
+  controller runs in d_cosim. That is three times the 350 uA that the analog blocks and drivers
+  may draw, although the specification only reports the controller's power, and the item stands
+  in ``signoff/pending`` until the controller's clock is gated at rest
   (doc/notes/flow-controller-power.rst).

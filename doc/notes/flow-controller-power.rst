@@ -18,9 +18,10 @@ every input held, the clock alone           1.12 mW     1.00 mW     2.12 mW
 ==========================================  ==========  ==========  ==========
 
 With every input held, the clock tree and the clock pins of the controller's registers alone
-draw about 2.1 mW, about 1.1 mA from 1.95 V. That is three times the 350 uA of the whole
-quiescent row, so the macro with its controller as drawn misses the row by a wide margin, although
-the bench meets it.
+draw about 2.1 mW, about 1.1 mA from 1.95 V. That is three times the 350 uA that the
+quiescent row allows the analog blocks and drivers. The specification only reports the
+controller's power, so the row is met as it stands, but the macro at rest draws far more than its
+analog budget.
 
 The cause is the register count of the present controller (about 200 flip-flops, most of them
 look-up and product registers) clocked at CK_REF while the loop rests in its deadband. The fix

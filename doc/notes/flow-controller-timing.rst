@@ -73,6 +73,32 @@ register through the nibble's carry, the select and the thermometer mux, so the 
 its nibble carry formed from registered generate and propagate terms, or the select moved
 ahead of the add, before the whole controller can close.
 
+A second trial of the recurrence went as far as the architecture allows in one cycle. Its
+registers are plain ``dfxtp`` flip-flops with no reset (the outputs alone need pd), its four
+candidate sums are indexed by the position that ``a`` and ``b`` give, so no change decode stands
+ahead of the select, each candidate holds a 4-bit add of the nibble, its registered magnitude and
+the fraction's pending carry, the thermometer moved by -1 to +2 segments for both values of the
+nibble's carry, and the over and under flags, and an out-of-range sum is clamped at the next edge
+from those registered flags. It was synthesised by the flow's ``synth`` step and sized by
+``repair_design`` and ``repair_timing`` with no placement, under the same SDC, in a scratch folder
+outside the repository on 2026-12-23. It reached -0.79 ns at ``ss_n40C_1v60`` (+2.59 ns at
+``ff_n40C_1v95``), and -1.18 ns with the clamp moved out of the register's input, where ABC chose
+a ``mux4`` for the select. The worst path of the first form runs 0.66 ns clock to output, 1.43 ns
+through the nibble's carry (three cells), 0.83 ns through the ``mux2`` that moves the thermometer
+by that carry, 1.14 ns through the position select and 0.36 ns through the clamp, against 3.63 ns
+required. In the same library a ``dfxtp_1`` takes 0.68 ns from clock to output and 0.37 ns of
+setup, and a ``mux2_1`` 0.79 ns, so the flip-flops alone take a quarter of the 4 ns period and the
+logic between them has room for five or six cells. Placement and routing cost about 0.9 ns more
+than this sizing on the whole controller (-6.74 ns sized alone against -7.65 ns routed, same
+RTL).
+
+So even the least that the architecture's one-cycle recurrence holds (a narrow add, the segment
+move by its carry, the select by ``a`` and ``b``) misses the slow corner before placement, and the
+products and p terms would each need about four pipeline stages of the same depth ahead of it,
+with the code of four or five edges earlier and constant products for the gaps that a recent
+change leaves. This is the third recorded attempt at flow_setup_slack, after the flow settings
+and the first trial, and the row stays pending with the routed -7.645 ns of the landed controller.
+
 The fix is in the RTL. Every register-to-register path must hold at most about one narrow add
 or one table lookup: the step and p magnitudes summed and registered a cycle ahead of the
 change, the products formed over more than one cycle from the code of an earlier edge, A and B
