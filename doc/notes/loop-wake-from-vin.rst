@@ -12,7 +12,15 @@ cancels, so the bench runs the mismatch sample whose found codes lie furthest ap
 mismatch and the codes found for it at tt. That is sample 6 of the ``vcopair`` run at tt: its
 untrimmed f_OUT/f_REF error is -21.9 %, the search sets trim_ref to 15 and trim_out to 0, and its
 trimmed offset at tt is 2.2 mV. The sense core comes first in the loop netlist in the same order
-as in the ``vcopair`` deck, so the same seed draws the same mismatch there.
+as in the ``vcopair`` deck, so the same seed draws the same mismatch there. That was compared
+draw for draw on commit 21c3d97: an operating point of the ``vcopair`` deck of sample 6 at tt, as
+``signoff sim signoff/demi_droop.toml vcopair --corner tt`` writes it (seed after the corner's
+header, switch on ahead of it), and one of the deck that ``benches/wakehigh.tcl`` writes (seed
+ahead of the header, switch on after the body), with the same cell netlists and the array and
+output capacitor from their schematics, each listed the ``delvto`` of every MOSFET
+(``show m : delvto``). The 328 values of the ``vcopair`` deck all appear in the wake deck, in the
+same order and in one run, so each device of the sense core and the samplers gets the same draw.
+The comparison ran in a scratch folder outside the repository and is not a test of the project.
 
 ``wakehigh`` is therefore a command bench (``benches/wakehigh.tcl``). It writes the deck
 ``benches/wakehigh.sp`` with its includes in line, and sets the kit's mismatch switch and the
