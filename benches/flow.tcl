@@ -8,11 +8,48 @@ proc fail {message} {
     exit 1
 }
 
+# Simulate the routed netlist at rest and write its power report from that run's switching
+# Icarus runs the kit's functional cell models with a small unit delay, so that the clock gate's
+# latch and the registers behind it settle in order.
+proc rest_power {work results reports name period} {
+    global root env
+    set run [file join $work rest_$name]
+    file delete -force $run
+    file mkdir $run
+    set models [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd verilog]
+    set log [file join $run rest.log]
+    if {[catch {
+        exec iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.01 -Pflow_rest_tb.PERIOD_NS=$period \
+            -o [file join $run rest.vvp] [file join $root benches flow_rest_tb.sv] \
+            [file join $results 6_final.v] [file join $models primitives.v] \
+            [file join $models sky130_fd_sc_hd.v] >& $log
+        exec sh -c "cd '$run' && timeout 600 vvp -n rest.vvp" >>& $log
+    } message]} {
+        fail "rest run at $period ns failed ($message), see $log"
+    }
+    if {[catch {flow_reports::rest_run [flow_reports::text $log] $log} rest]} {
+        fail $rest
+    }
+    set report [file join $reports 6_power_${name}_fast.rpt]
+    set log [file join $run power.log]
+    if {[catch {
+        exec env RESULTS=$results VCD=[file join $run rest.vcd] PERIOD=$period REPORT=$report \
+            timeout 600 openroad -no_init -exit [file join $root flow rest_power.tcl] >& $log
+    } message]} {
+        fail "rest power at $period ns failed ($message), see $log"
+    }
+    if {[catch {flow_reports::annotated [flow_reports::text $log] $log} pins]} {
+        fail $pins
+    }
+    puts stderr "flow bench: rest at $period ns, [dict get $rest changes] changes, code\
+        [dict get $rest code], $pins pins annotated"
+}
+
 proc main {} {
     global root env
 
     # Check the tools and the flow
-    foreach tool {make yosys openroad timeout} {
+    foreach tool {make yosys openroad timeout iverilog vvp} {
         if {[auto_execok $tool] eq ""} {
             fail "$tool not found on PATH"
         }
@@ -41,8 +78,13 @@ proc main {} {
         }
     }
 
-    # Read the figures from the flow's reports
+    # Take the routed controller's power at rest at the CK_REF rate and at the flow's rate
     set tail [file join sky130hd ddr_ctrl base]
+    foreach {name period} {ck_ref 6.667 flow 4.0} {
+        rest_power $work [file join $work results $tail] [file join $work reports $tail] $name $period
+    }
+
+    # Read the figures from the flow's reports
     if {[catch {
         flow_reports::figures [file join $work reports $tail] [file join $work results $tail] \
             [file join $work logs $tail]

@@ -9,6 +9,9 @@ export VERILOG_FILES = $(PROJECT_ROOT)/rtl/ddr_ctrl.sv
 export SDC_FILE = $(PROJECT_ROOT)/flow/ddr_ctrl.sdc
 export SYNTH_HDL_FRONTEND = slang
 
+# Map the step registers' clock gate to the kit's integrated clock gate
+export VERILOG_DEFINES += -D OPENROAD_CLKGATE
+
 # Keep the platform's ripple adders out, since they are slower than abc's own logic
 export ADDER_MAP_FILE :=
 

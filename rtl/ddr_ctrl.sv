@@ -180,7 +180,9 @@ module ddr_ctrl #(
   assign reversal = single && (up != rising);
 
   // Count cycles in the present state
-  assign gap_next = change ? 6'd1 : (gap == 6'(GAP_MAX) ? gap : gap + 6'd1);
+  // The count holds once the timeout is set, since the next change then takes no step whatever the
+  // gap, and a held count keeps the look-up logic still at rest.
+  assign gap_next = change ? 6'd1 : (timeout || gap == 6'(GAP_MAX) ? gap : gap + 6'd1);
   assign timeout_next = !change && (timeout ||
                         gap_next > (a ^ b ? LIMIT_NARROW : LIMIT_WIDE));
 
@@ -259,12 +261,39 @@ module ddr_ctrl #(
   assign code_next = applied_next[14:8];
   assign modulator = {1'b0, residue} + {1'b0, fraction};
 
+  // Gate the step registers' clock at rest
+  // With the timeout set, p at zero, soft start over and no change, the code, p and the enables
+  // would load what they hold, and the look-ahead registers are not read before the cycle of the
+  // next change, which runs the clock and loads them from the gap counter as before. The wake
+  // flip-flops, the sampled state, the gap counter, the timeout and the sigma-delta stay on clk.
+  logic clock_enable, step_clk;
+  assign clock_enable = !running || change || !timeout || soft_start || proportional != '0;
+
+`ifdef SYNTHESIS
+  // The flow's map gives the kit's integrated clock gate
+  OPENROAD_CLKGATE step_gate (.CK(clk), .E(clock_enable), .GCK(step_clk));
+`else
+  logic enable_held;
+  always_latch if (!clk) enable_held = clock_enable;
+  assign step_clk = clk & enable_held;
+`endif
+
   // Track state from the first edge
   always_ff @(posedge clk or posedge pd) begin
     if (pd) begin
       last_state <= 2'b00;
       gap <= 6'd0;
       timeout <= 1'b0;
+    end else begin
+      last_state <= {a, b};
+      gap <= gap_next;
+      timeout <= timeout_next;
+    end
+  end
+
+  // Look up the step and p of the next edge
+  always_ff @(posedge step_clk or posedge pd) begin
+    if (pd) begin
       gain_ahead_single <= '0;
       gain_ahead_double <= '0;
       step_ahead_single <= '0;
@@ -274,9 +303,6 @@ module ddr_ctrl #(
       decay_ahead <= '0;
       first_ahead <= '0;
     end else begin
-      last_state <= {a, b};
-      gap <= gap_next;
-      timeout <= timeout_next;
       gain_ahead_single <= narrow ? GAIN_NARROW[gap_two*10 +: 10] : GAIN_WIDE[gap_two*10 +: 10];
       gain_ahead_double <= GAIN_DOUBLE[gap_two*10 +: 10];
       step_ahead_single <= product_single[16:2];
@@ -294,7 +320,7 @@ module ddr_ctrl #(
   end
 
   // Step the code once awake
-  always_ff @(posedge clk or posedge pd) begin
+  always_ff @(posedge step_clk or posedge pd) begin
     if (pd) begin
       accumulator <= '0;
       rising <= 1'b1;
@@ -302,10 +328,8 @@ module ddr_ctrl #(
       proportional <= '0;
       proportional_up <= 1'b1;
       fraction <= '0;
-      residue <= '0;
       seg <= '0;
       bin <= '0;
-      dither <= 1'b0;
     end else if (!running) begin
       accumulator <= {preset, 8'h00};
       rising <= 1'b1;
@@ -313,10 +337,8 @@ module ddr_ctrl #(
       proportional <= '0;
       proportional_up <= 1'b1;
       fraction <= '0;
-      residue <= '0;
       seg <= '0;
       bin <= '0;
-      dither <= 1'b0;
     end else begin
       accumulator <= accumulator_next;
       if (single) rising <= up;
@@ -324,9 +346,21 @@ module ddr_ctrl #(
       proportional <= proportional_next;
       proportional_up <= proportional_up_next;
       fraction <= applied_next[7:0];
-      residue <= modulator[7:0];
       for (int i = 0; i < 7; i++) seg[i] <= code_next >= 7'(16 * (i + 1));
       bin <= code_next[3:0];
+    end
+  end
+
+  // Dither the fraction on every edge
+  always_ff @(posedge clk or posedge pd) begin
+    if (pd) begin
+      residue <= '0;
+      dither <= 1'b0;
+    end else if (!running) begin
+      residue <= '0;
+      dither <= 1'b0;
+    end else begin
+      residue <= modulator[7:0];
       dither <= modulator[8];
     end
   end

@@ -128,6 +128,28 @@ proc flow_reports::power {report origin} {
     return [format %.2f [expr {$watts * 1e6}]]
 }
 
+# Read the changes of A and B and the code of the gate-level rest run's log
+proc flow_reports::rest_run {log origin} {
+    if {![regexp {rest: (\d+) changes, code (\d+)} $log -> changes code]} {
+        error "$origin: no rest summary line"
+    }
+    if {$changes == 0} {
+        error "$origin: A and B did not change in the rest run"
+    }
+    return [dict create changes $changes code $code]
+}
+
+# Read how many pins took their activity from the run's dump
+proc flow_reports::annotated {log origin} {
+    if {![regexp {Annotated (\d+) pin activities} $log -> pins]} {
+        error "$origin: no annotation count"
+    }
+    if {$pins == 0} {
+        error "$origin: no pin took its activity from the dump"
+    }
+    return $pins
+}
+
 # Gather every figure of a run from its reports, results and logs
 proc flow_reports::figures {folder results logs} {
     set path [file join $results 6_final.sdc]

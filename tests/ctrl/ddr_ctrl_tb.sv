@@ -255,6 +255,10 @@ module ddr_ctrl_tb;
     end
   end
 
+  // Count the edges on which the step registers' clock is gated
+  int gated_edges = 0;
+  always @(posedge clk) if (!pd && !dut.clock_enable) gated_edges++;
+
   // Compare at the falling edge
   int trend = 2;
   int previous = 0;
@@ -651,7 +655,9 @@ module ddr_ctrl_tb;
     cycles(4);
     check(dut.accumulator == start_code, "double step after a gap of 260 cycles");
     drift("after_gap", 20, 30, -1);
-    $display("case gap_260: code %0.3f", dut.accumulator / LSB);
+    check(gated_edges > 400, $sformatf("step clock gated on %0d edges up to the long gaps", gated_edges));
+    $display("case gap_260: code %0.3f, step clock gated on %0d edges so far", dut.accumulator / LSB,
+             gated_edges);
 
     // Deadband and its edge
     drift("deadband_80", 80, 400, 0, 40);

@@ -61,4 +61,20 @@ foreach {name file replacement expected} {
     report $name [expr {$code == 1 && [string match *$expected* $message]}] $message
 }
 
+# Read the rest run's log and the power step's annotation count
+set rest [flow_reports::rest_run [flow_reports::text [file join $cases flow_rest_good.log]] good]
+report rest_known [expr {[dict get $rest changes] == 32 && [dict get $rest code] == 40}] $rest
+set pins [flow_reports::annotated [flow_reports::text [file join $cases flow_power_annotated.log]] good]
+report annotated_known [expr {$pins == 11001}] $pins
+foreach {name reader file expected} {
+    rest_still rest_run flow_rest_still.log "did not change"
+    rest_garbled rest_run flow_rest_garbled.log "no rest summary line"
+    rest_missing rest_run flow_rest_missing.log "report missing"
+    annotated_none annotated flow_power_none.log "no pin took"
+    annotated_no_count annotated flow_power_no_count.log "no annotation count"
+} {
+    set code [catch {flow_reports::$reader [flow_reports::text [file join $cases $file]] $file} message]
+    report $name [expr {$code == 1 && [string match *$expected* $message]}] $message
+}
+
 report_summary
