@@ -135,13 +135,14 @@ Supply current
 --------------
 
 The quiescent_1ma row holds the analog blocks, the beat samplers and the array drivers, with the
-controller in d_cosim, which draws no current. The routed controller adds its own current, mostly
-its clock: its clock tree and register clock pins alone draw about 2.1 mW at ff (about 1.1 mA
-from 1.95 V), from an OpenSTA session on the routed design of the ``flow`` bench (note
-"Controller clock power at rest"), three times the 350 uA that the quiescent row allows the
-analog blocks and drivers, so budget the supply for both. The controller_power row gives the routed controller's power at rest at the fast
-corner, with A and B changing once in 64 cycles, at the CK_REF rate of about 150 MHz. The
-power-down current includes the controller as kit cells with its reset asserted.
+controller in d_cosim, which draws no current. The routed controller adds its own current. It
+gates the clock of its step registers at rest, and draws about 1.7 mW at the fast corner and
+150 MHz at rest in the deadband (about 0.9 mA from 1.95 V) and about 0.6 mW with A and B held,
+from gate-level runs of the routed design in the ``flow`` bench (note "Controller clock power at
+rest"). That is more than twice the 350 uA that the quiescent row allows the analog blocks and
+drivers, so budget the supply for both. The controller_power row gives the routed controller's
+power at rest at the fast corner at the CK_REF rate of about 150 MHz. The power-down current
+includes the controller as kit cells with its reset asserted.
 
 Typical curves
 --------------

@@ -289,6 +289,9 @@ layout of ddr_vi_pair and ddr_vco_pair, and the README's table lists every row o
 - The routed controller's power, found with the flow: its clock tree and register clock pins alone
   draw about 2.1 mW at ff, about 1.1 mA from 1.95 V, which the quiescent bench omits because the
   controller runs in d_cosim. That is three times the 350 uA that the analog blocks and drivers
-  may draw, although the specification only reports the controller's power, and the item stands
-  in ``signoff/pending`` until the controller's clock is gated at rest
+  may draw, although the specification only reports the controller's power. The controller now
+  gates the clock of its step registers at rest with the kit's integrated clock gate, and the
+  ``flow`` bench takes the power from a gate-level run of the routed design at rest: 1.72 mW at
+  150 MHz in the deadband against 3.14 mW without the gate, and 0.60 against 2.05 mW with A and B
+  held, at ff. The gate costs about 1.1 ns of setup slack at the slow corner
   (doc/notes/flow-controller-power.rst).

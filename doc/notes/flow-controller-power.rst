@@ -33,6 +33,52 @@ once the timeout is set, leaving the decoder and the gap counter on CK_REF, and 
 of the recurrence for timing removes most of the product registers. The quiescent bench must then
 carry the controller as cells or as a current taken from the routed design.
 
-The ``flow`` bench now reports power_uw with A and B toggling once in 64 cycles and pd and preset
-held, the controller at rest. In ``.ci/run`` on a clean clone of commit 6a921db it gave 5.71 mW
-at the CK_REF rate and 7.24 mW at 250 MHz, at the fast corner, on the routed design.
+Fix: a clock gate at rest
+-------------------------
+
+The controller now gates the clock of its step registers (the code, p, the enables and every
+look-up and product register, about 175 flip-flops) with the kit's integrated clock gate
+(``sky130_fd_sc_hd__dlclkp_1``, placed through the flow's ``OPENROAD_CLKGATE`` map; in
+simulation a latch and an AND). The clock runs while the wake flip-flops still hold the
+controller, in the cycle of any change of A and B, and whenever the timeout is clear, soft start
+is on or p is not zero. In every other cycle those registers would load what they hold, and the
+look-up registers are not read before the cycle of the next change, which runs the clock and
+loads them from the gap counter as before. The gap counter now holds its count once the timeout is
+set, since the next change then takes no step whatever the gap, so its look-up logic stays still
+too. The wake flip-flops, the sampled state, the gap counter, the timeout and the sigma-delta stay
+on CK_REF. The controller bench counts the gated edges (609 up to its long-gap case) and compares
+every cycle with its model as before, and ``loadstep`` at tt gave the same 217 mV droop
+(``signoff sim signoff/demi_droop.toml loadstep --corner tt`` with the RTL of commit 8638273).
+
+The ``flow`` bench now takes the power from the routed design's own switching: it simulates the
+routed netlist with the kit's functional cell models in Icarus (``benches/flow_rest_tb.sv``),
+with A and B stepping one quarter at a time through a beat of 256 cycles, four times the
+deadband's 64, so that every change comes after the timeout and no step is taken, and OpenROAD's
+``report_power`` reads that run's dump at ``ff_n40C_1v95`` (``flow/rest_power.tcl``). The static
+estimate used before cannot see the clock gate: it gave 6.01 mW for the gated design (before the
+gap count was held) against 5.71 mW for the old one.
+
+At ``ff_n40C_1v95``, on the routed designs of ``signoff sim signoff/demi_droop.toml flow --corner
+tt`` on a clean clone of commit 5587d6c (no gate) and with the RTL and flow scripts of commit
+8638273 (gate and held gap count). The deadband rows come from the bench's own rest run on each
+routed design; the held rows from a scratch bench outside the repository that holds A and B and
+dumps 1000 cycles after 1000 cycles of settling, with the same OpenROAD step:
+
+=====================================  ==========  ==========
+Controller at rest                     No gate     Gate
+=====================================  ==========  ==========
+deadband beat, 150 MHz                 3.14 mW     1.72 mW
+deadband beat, 250 MHz                 5.24 mW     2.86 mW
+A and B held, 150 MHz                  2.05 mW     0.60 mW
+=====================================  ==========  ==========
+
+With A and B held the clock tree and the remaining registers draw 0.45 and 0.14 mW. In the
+deadband the look-up logic still switches for the cycles between a change and the timeout. The
+1.72 mW at rest is about 0.88 mA from 1.95 V, still more than twice the 350 uA that the quiescent
+row allows the analog blocks and drivers; the specification reports the controller's power and
+sets no limit on it.
+
+The gate costs timing at the slow corner: the worst setup slack went from -7.645 to -8.714 ns
+and hold at the fast corner from +0.192 to +0.156 ns (same runs), since the gated registers see
+the clock through the gate. flow_setup_slack misses either way (note "Controller misses the 4 ns
+period at the slow corner").

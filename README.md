@@ -141,30 +141,33 @@ reports with `benches/lib/flow_reports.tcl`: the period and the derate from the 
 worst setup and hold slack of both corners from a report that `flow/corners.tcl` writes after
 routing, the routing DRC and antenna counts from the routing log, the slew, capacitance and fanout
 violations from the final report, and the routed power at the fast corner at 150 MHz (the CK_REF
-rate) and at 250 MHz, with A and B changing once in 64 cycles and pd and preset held, the
-controller at rest. A report that is missing or cannot be read fails the bench. It takes 10 to
-13 minutes on two threads:
+rate) and at 250 MHz with the controller at rest. That power comes from the routed design's own
+switching: Icarus runs the routed netlist with the kit's functional cell models
+(`benches/flow_rest_tb.sv`), A and B stepping one quarter at a time through a beat of 256 cycles,
+inside the deadband, and `flow/rest_power.tcl` has OpenROAD read that run's dump. A report or log
+that is missing or cannot be read fails the bench. It takes 10 to 13 minutes on two threads:
 
     signoff sim signoff/demi_droop.toml flow --corner tt
 
 The corner is only a label here, since the flow sets its own Liberty corners. The figures below
-are from `.ci/run` on a clean clone of commit 6a921db, and the slack of each corner from that
-command on commit c4e44a1, whose controller is the same. The routed design is clean and meets hold, but
-setup misses by about 7.6 ns at the slow corner, because the controller's paths are still several
-adders and a multiplier deep (doc/notes/flow-controller-timing.rst).
+are from that command with the RTL and flow scripts of commit 8638273. The routed design is clean
+and meets hold, but setup misses by about 8.7 ns at the slow corner, because the controller's paths
+are still several adders and a multiplier deep (doc/notes/flow-controller-timing.rst).
 
 | Figure | Value |
 |---|---|
 | period_ns | 4.0 |
 | derate_pct | 5 |
-| setup_slack_ns | -7.645 (slow), +0.742 (fast) |
-| hold_slack_ns | +0.252 (slow), +0.192 (fast) |
+| setup_slack_ns | -8.714 (slow), +0.409 (fast) |
+| hold_slack_ns | +0.181 (slow), +0.156 (fast) |
 | violations | 0 |
-| power_uw | 5710 at 150 MHz, fast corner, at rest |
-| power_250mhz_uw | 7240 |
+| power_uw | 1720 at 150 MHz, fast corner, at rest |
+| power_250mhz_uw | 2860 |
 
-The clock tree and the register clock pins alone draw about 2.1 mW at ff, which the quiescent
-bench does not hold, since the controller runs in d_cosim there (doc/notes/flow-controller-power.rst).
+The controller gates the clock of its step registers at rest with the kit's integrated clock gate,
+which lowers its power at rest from 3.14 to 1.72 mW at 150 MHz (2.05 to 0.60 mW with A and B
+held) and costs about 1.1 ns of setup slack at the slow corner (doc/notes/flow-controller-power.rst).
+The quiescent bench does not hold the controller, which runs in d_cosim there.
 
 ## Layout of the repository
 
