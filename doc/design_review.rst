@@ -283,9 +283,10 @@ layout of ddr_vi_pair and ddr_vco_pair, and the README's table lists every row o
   signoff/demi_droop.toml model --corner X`` on commit 5b681cb, doc/notes/model-droop-agreement.rst).
   The gating row model_vout_mean_light holds the model's mean VOUT at 0.1 mA at ss, and the
   doubled degeneration moves it from 1.382 to 1.462 V, so that fault is caught by a model figure.
-- In ``.ci/run`` on a clean clone of commit 6a921db (58 minutes in all), the model rows and the
-  flow figures above came out the same, model_droop_error was 0.13, 0.09 and 0.13 at tt, ss and
-  ff, and all three planted faults were caught.
+- In ``.ci/run`` on a clean clone of commit ab2198b (53 minutes in all), model_droop_error was
+  0.13, 0.09 and 0.13 at tt, ss and ff, the flow gave -8.714 ns of setup slack at the slow corner,
+  +0.156 ns of hold slack at the fast one and no violation, and all three planted faults were
+  caught.
 - The routed controller's power, found with the flow: its clock tree and register clock pins alone
   draw about 2.1 mW at ff, about 1.1 mA from 1.95 V, which the quiescent bench omits because the
   controller runs in d_cosim. That is three times the 350 uA that the analog blocks and drivers

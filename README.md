@@ -35,13 +35,14 @@ Solid-State Circuits, 2018), Sections III to V.
 ## Results
 
 The datasheet (doc/datasheet.rst) lists every row with its limit, figure, corner, status and
-source, from `.ci/run` on a clean clone of commit 6a921db (its `signoff run
+source, from `.ci/run` on a clean clone of commit ab2198b (its `signoff run
 signoff/demi_droop.toml`), with the extracted layout of ddr_vi_pair and ddr_vco_pair and the
 other leaf cells from their schematics, at tt (1.80 V, 27 C), ss (1.62 V, -40 C) and ff (1.98 V,
 85 C). The main function is met: the mean VOUT at 5 mA, its ripple, the settling after the load
 step, the wake, the quiescent and power-down currents and the trimmed offset. The load step
-droops 274 mV at ss against 200 mV, and the sense lag, KVCO at ss and 85 C, the ring mismatch
-and the controller's setup slack at the slow corner miss too. The model's droop lies within 20 %
+droops 274 mV at ss against 200 mV, and the sense lag, KVCO at ss and 85 C, the ring mismatch,
+the trim range, the settling after the release at ff, the wake from VOUT at VIN and the
+controller's setup slack at the slow corner miss too. The model's droop lies within 20 %
 of the transistor droop at every corner. Each open item, with its figure and the attempts made,
 is in `signoff/pending`.
 
@@ -150,7 +151,8 @@ that is missing or cannot be read fails the bench. It takes 10 to 13 minutes on 
     signoff sim signoff/demi_droop.toml flow --corner tt
 
 The corner is only a label here, since the flow sets its own Liberty corners. The figures below
-are from that command with the RTL and flow scripts of commit 8638273. The routed design is clean
+are from that command with the RTL and flow scripts of commit 8638273, and `.ci/run` on a clean
+clone of commit ab2198b gave the same. The routed design is clean
 and meets hold, but setup misses by about 8.7 ns at the slow corner, because the controller's paths
 are still several adders and a multiplier deep (doc/notes/flow-controller-timing.rst).
 
