@@ -137,9 +137,9 @@ Supply current
 The quiescent_1ma row holds the analog blocks, the beat samplers and the array drivers, with the
 controller in d_cosim, which draws no current. The routed controller adds its own current. It
 gates the clock of its step registers at rest, and draws about 1.7 mW at the fast corner and
-150 MHz at rest in the deadband (about 0.9 mA from 1.95 V) and about 0.6 mW with A and B held,
-from gate-level runs of the routed design in the ``flow`` bench (note "Controller clock power at
-rest"). That is more than twice the 350 uA that the quiescent row allows the analog blocks and
+150 MHz at rest in the deadband (about 0.9 mA from 1.95 V, the controller_power row, from a
+gate-level run of the routed design in the ``flow`` bench), and about 0.6 mW with A and B held
+(a gate-level run outside CI, note "Controller clock power at rest"). That is more than twice the 350 uA that the quiescent row allows the analog blocks and
 drivers, so budget the supply for both. The controller_power row gives the routed controller's
 power at rest at the fast corner at the CK_REF rate of about 150 MHz. The power-down current
 includes the controller as kit cells with its reset asserted.

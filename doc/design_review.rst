@@ -293,6 +293,7 @@ layout of ddr_vi_pair and ddr_vco_pair, and the README's table lists every row o
   may draw, although the specification only reports the controller's power. The controller now
   gates the clock of its step registers at rest with the kit's integrated clock gate, and the
   ``flow`` bench takes the power from a gate-level run of the routed design at rest: 1.72 mW at
-  150 MHz in the deadband against 3.14 mW without the gate, and 0.60 against 2.05 mW with A and B
-  held, at ff. The gate costs about 1.1 ns of setup slack at the slow corner
+  150 MHz in the deadband against 3.14 mW without the gate, at ff (routed designs of commits
+  8638273 and 5587d6c); a scratch run outside the repository with A and B held gave 0.60 against
+  2.05 mW. The gate costs about 1.1 ns of setup slack at the slow corner
   (doc/notes/flow-controller-power.rst).

@@ -356,12 +356,9 @@ module ddr_ctrl #(
     if (pd) begin
       residue <= '0;
       dither <= 1'b0;
-    end else if (!running) begin
-      residue <= '0;
-      dither <= 1'b0;
     end else begin
-      residue <= modulator[7:0];
-      dither <= modulator[8];
+      residue <= running ? modulator[7:0] : '0;
+      dither <= running && modulator[8];
     end
   end
 

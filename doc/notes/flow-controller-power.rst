@@ -30,8 +30,9 @@ Adaptive Sampling and Active Voltage Positioning Using a Beat-Frequency Quantize
 lowers its sampling rate at rest, and "All-digital LDO regulator with adaptive clock technique"
 gates the controller's clock at rest. Here the step and proportional registers can be clock-gated
 once the timeout is set, leaving the decoder and the gap counter on CK_REF, and the restructure
-of the recurrence for timing removes most of the product registers. The quiescent bench must then
-carry the controller as cells or as a current taken from the routed design.
+of the recurrence for timing removes most of the product registers. The quiescent bench keeps
+the controller in d_cosim, since its row holds the analog blocks and drivers alone and the
+specification reports the controller's power on its own.
 
 Fix: a clock gate at rest
 -------------------------
@@ -46,7 +47,9 @@ look-up registers are not read before the cycle of the next change, which runs t
 loads them from the gap counter as before. The gap counter now holds its count once the timeout is
 set, since the next change then takes no step whatever the gap, so its look-up logic stays still
 too. The wake flip-flops, the sampled state, the gap counter, the timeout and the sigma-delta stay
-on CK_REF. The controller bench counts the gated edges (609 up to its long-gap case) and compares
+on CK_REF. The first cut of the simulation latch used a non-blocking assignment, which Verilator
+rejects in a latch (COMBDLY) when it builds the d_cosim library, so ``make cosim`` failed; the
+latch now assigns with ``=``. The controller bench counts the gated edges (609 up to its long-gap case) and compares
 every cycle with its model as before, and ``loadstep`` at tt gave the same 217 mV droop
 (``signoff sim signoff/demi_droop.toml loadstep --corner tt`` with the RTL of commit 8638273).
 

@@ -97,7 +97,8 @@ move by its carry, the select by ``a`` and ``b``) misses the slow corner before 
 products and p terms would each need about four pipeline stages of the same depth ahead of it,
 with the code of four or five edges earlier and constant products for the gaps that a recent
 change leaves. This is the third recorded attempt at flow_setup_slack, after the flow settings
-and the first trial, and the row stays pending with the routed -7.645 ns of the landed controller.
+and the first trial, and the row stays pending. The routed controller gave -7.645 ns; with the
+clock gate at rest added since, it gives -8.714 ns (note "Controller clock power at rest").
 
 The fix is in the RTL. Every register-to-register path must hold at most about one narrow add
 or one table lookup: the step and p magnitudes summed and registered a cycle ahead of the

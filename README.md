@@ -167,8 +167,9 @@ are still several adders and a multiplier deep (doc/notes/flow-controller-timing
 | power_250mhz_uw | 2860 |
 
 The controller gates the clock of its step registers at rest with the kit's integrated clock gate,
-which lowers its power at rest from 3.14 to 1.72 mW at 150 MHz (2.05 to 0.60 mW with A and B
-held) and costs about 1.1 ns of setup slack at the slow corner (doc/notes/flow-controller-power.rst).
+which lowers its power at rest from 3.14 to 1.72 mW at 150 MHz (gate-level runs of the routed
+designs of commits 5587d6c and 8638273; 2.05 to 0.60 mW with A and B held, from a scratch run
+outside the repository) and costs about 1.1 ns of setup slack at the slow corner (doc/notes/flow-controller-power.rst).
 The quiescent bench does not hold the controller, which runs in d_cosim there.
 
 ## Layout of the repository
