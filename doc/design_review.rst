@@ -283,9 +283,9 @@ layout of ddr_vi_pair and ddr_vco_pair, and the README's table lists every row o
   signoff/demi_droop.toml model --corner X`` on commit 5b681cb, doc/notes/model-droop-agreement.rst).
   The gating row model_vout_mean_light holds the model's mean VOUT at 0.1 mA at ss, and the
   doubled degeneration moves it from 1.382 to 1.462 V, so that fault is caught by a model figure.
-- In ``.ci/run`` on a clean clone of commit ab2198b (53 minutes in all), model_droop_error was
-  0.13, 0.09 and 0.13 at tt, ss and ff, the flow gave -8.714 ns of setup slack at the slow corner,
-  +0.156 ns of hold slack at the fast one and no violation, and all three planted faults were
+- In ``.ci/run`` on a clean clone of commit 154c3ec (51 minutes in all), model_droop_error was
+  0.13, 0.09 and 0.13 at tt, ss and ff, the flow gave -8.154 ns of setup slack at the slow corner,
+  +0.088 ns of hold slack at the fast one and no violation, and all three planted faults were
   caught.
 - The routed controller's power, found with the flow: its clock tree and register clock pins alone
   draw about 2.1 mW at ff, about 1.1 mA from 1.95 V, which the quiescent bench omits because the
@@ -295,5 +295,5 @@ layout of ddr_vi_pair and ddr_vco_pair, and the README's table lists every row o
   ``flow`` bench takes the power from a gate-level run of the routed design at rest: 1.72 mW at
   150 MHz in the deadband against 3.14 mW without the gate, at ff (routed designs of commits
   8638273 and 5587d6c); a scratch run outside the repository with A and B held gave 0.60 against
-  2.05 mW. The gate costs about 1.1 ns of setup slack at the slow corner
+  2.05 mW. The gate costs 0.5 to 1.1 ns of setup slack at the slow corner
   (doc/notes/flow-controller-power.rst).

@@ -82,6 +82,8 @@ row allows the analog blocks and drivers; the specification reports the controll
 sets no limit on it.
 
 The gate costs timing at the slow corner: the worst setup slack went from -7.645 to -8.714 ns
-and hold at the fast corner from +0.192 to +0.156 ns (same runs), since the gated registers see
+and hold at the fast corner from +0.192 to +0.156 ns (same runs); in ``.ci/run`` on a clean clone
+of commit 154c3ec, whose dither register differs only in form, the flow gave -8.154 and +0.088 ns
+and 1.70 mW at rest, since the gated registers see
 the clock through the gate. flow_setup_slack misses either way (note "Controller misses the 4 ns
 period at the slow corner").

@@ -98,7 +98,8 @@ products and p terms would each need about four pipeline stages of the same dept
 with the code of four or five edges earlier and constant products for the gaps that a recent
 change leaves. This is the third recorded attempt at flow_setup_slack, after the flow settings
 and the first trial, and the row stays pending. The routed controller gave -7.645 ns; with the
-clock gate at rest added since, it gives -8.714 ns (note "Controller clock power at rest").
+clock gate at rest added since, it gave -8.714 ns with the RTL of commit 8638273 and -8.154 ns in
+``.ci/run`` on a clean clone of commit 154c3ec (note "Controller clock power at rest").
 
 The fix is in the RTL. Every register-to-register path must hold at most about one narrow add
 or one table lookup: the step and p magnitudes summed and registered a cycle ahead of the

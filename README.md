@@ -35,7 +35,7 @@ Solid-State Circuits, 2018), Sections III to V.
 ## Results
 
 The datasheet (doc/datasheet.rst) lists every row with its limit, figure, corner, status and
-source, from `.ci/run` on a clean clone of commit ab2198b (its `signoff run
+source, from `.ci/run` on a clean clone of commit 154c3ec (its `signoff run
 signoff/demi_droop.toml`), with the extracted layout of ddr_vi_pair and ddr_vco_pair and the
 other leaf cells from their schematics, at tt (1.80 V, 27 C), ss (1.62 V, -40 C) and ff (1.98 V,
 85 C). The main function is met: the mean VOUT at 5 mA, its ripple, the settling after the load
@@ -151,25 +151,24 @@ that is missing or cannot be read fails the bench. It takes 10 to 13 minutes on 
     signoff sim signoff/demi_droop.toml flow --corner tt
 
 The corner is only a label here, since the flow sets its own Liberty corners. The figures below
-are from that command with the RTL and flow scripts of commit 8638273, and `.ci/run` on a clean
-clone of commit ab2198b gave the same. The routed design is clean
-and meets hold, but setup misses by about 8.7 ns at the slow corner, because the controller's paths
+are from `.ci/run` on a clean clone of commit 154c3ec. The routed design is clean
+and meets hold, but setup misses by about 8.2 ns at the slow corner, because the controller's paths
 are still several adders and a multiplier deep (doc/notes/flow-controller-timing.rst).
 
 | Figure | Value |
 |---|---|
 | period_ns | 4.0 |
 | derate_pct | 5 |
-| setup_slack_ns | -8.714 (slow), +0.409 (fast) |
-| hold_slack_ns | +0.181 (slow), +0.156 (fast) |
+| setup_slack_ns | -8.154 (slow), +0.649 (fast) |
+| hold_slack_ns | +0.269 (slow), +0.088 (fast) |
 | violations | 0 |
-| power_uw | 1720 at 150 MHz, fast corner, at rest |
-| power_250mhz_uw | 2860 |
+| power_uw | 1700 at 150 MHz, fast corner, at rest |
+| power_250mhz_uw | 2830 |
 
 The controller gates the clock of its step registers at rest with the kit's integrated clock gate,
 which lowers its power at rest from 3.14 to 1.72 mW at 150 MHz (gate-level runs of the routed
 designs of commits 5587d6c and 8638273; 2.05 to 0.60 mW with A and B held, from a scratch run
-outside the repository) and costs about 1.1 ns of setup slack at the slow corner (doc/notes/flow-controller-power.rst).
+outside the repository) and costs 0.5 to 1.1 ns of setup slack at the slow corner (-7.645 ns without it, -8.714 and -8.154 ns in two routed runs with it) (doc/notes/flow-controller-power.rst).
 The quiescent bench does not hold the controller, which runs in d_cosim there.
 
 ## Layout of the repository
