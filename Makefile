@@ -116,15 +116,16 @@ check: all ctrl-selftest measure-test block-measure-test figures-test flow-test 
 clean:
 	rm -rf build
 
-# Draw the datasheet's curves and table from a whole signoff run
-# DATASHEET_RUN names that run in the table, for example ".ci/run on a clean clone of commit abc1234".
+# Draw the datasheet's curves and table, and the README's results table, from a whole signoff run
+# DATASHEET_RUN names that run in the tables, for example ".ci/run on a clean clone of commit abc1234".
 DATASHEET_BUILD ?= build/signoff/demi_droop
 DATASHEET_RUN ?= signoff run signoff/demi_droop.toml on commit $(shell git rev-parse --short HEAD)
 
 datasheet: all
 	signoff sim benches/datasheet.toml fratio --corner tt,ss,ff -j 3 --out build/datasheet/fratio
 	tclsh scripts/datasheet_plots.tcl $(DATASHEET_BUILD) build/datasheet/fratio doc/plots
-	tclsh scripts/datasheet_table.tcl $(DATASHEET_BUILD)/report.json "$(DATASHEET_RUN)" doc/datasheet_rows.rst
+	tclsh scripts/datasheet_table.tcl $(DATASHEET_BUILD)/report.json "$(DATASHEET_RUN)" doc/datasheet_rows.rst \
+	  -readme README.md
 
 # Test the datasheet scripts on known and broken inputs
 datasheet-test:
