@@ -203,7 +203,8 @@ Three further cases
 -------------------
 
 A second reading of the plan against the specification found three more cases, by hand and
-without simulation.
+without simulation. They are lettered to keep them apart from the numbered findings of the
+readings.
 
 .. list-table::
    :header-rows: 1
@@ -214,7 +215,7 @@ without simulation.
      - Severity
      - Fix
      - Covered by
-   * - 25
+   * - A
      - The trim makes the OUT ring a few LSB faster, and the ceiling is a copy of the REF current,
        so a wake from VOUT near VIN can push f_OUT/f_REF past 1.5. The sampled beat then aliases,
        reads VOUT as low, and the code climbs to 127.
@@ -223,14 +224,14 @@ without simulation.
        on every trimmed mismatch sample, with the trim codes two steps inside their range.
      - ``ccorange`` at every corner; ``vcopair`` rows fout_floor_trimmed, fout_ceiling_trimmed
        and trim_inside; ``wakehigh`` at ff
-   * - 26
+   * - B
      - The load step starts from one beat phase, and the droop depends on that phase by tens of
        millivolts.
      - blocks droop
      - Sweep the rest phase over the four (A, B) states and both prior directions, and take the
        worst two phases per corner into CI.
      - ``make droop-sweep``; ``loadstep`` at its named phases
-   * - 27
+   * - C
      - Below 1 mA the step floor of 4 units makes a limit cycle of about 120 mV peak to peak
        that no bench sees.
      - blocks light-load regulation
@@ -242,16 +243,17 @@ Results of the covering runs
 ----------------------------
 
 The figures below are from ``.ci/run`` on a clean clone of commit bbf79da, on the extracted
-layout of ddr_vi_pair and ddr_vco_pair, and the README's table lists every row of that run.
+layout of ddr_vi_pair and ddr_vco_pair, unless a finding names another run. The datasheet's
+table lists every row of the latest clean run.
 
 - Finding 11: vco_offset_trimmed is met (6.5 mV worst of 20 samples against 15 mV), but
   ring_mismatch misses at 8.5 % one sigma against 2 %, trim_inside at 0 against 2, and
   sense_lag at 40 to 59 ns against 20 ns. All three stand in ``signoff/pending``.
-- Findings 12 and 25 to 27, the loaded wake and light load: droop_loaded_wake is met at ss
+- Finding 12 and cases A to C, the loaded wake and light load: droop_loaded_wake is met at ss
   (118 mV), and lightload_mean and lightload_ripple are met at every corner (23 mV worst
   ripple). wake_from_vin misses at ff (5.98 us against 5 us), because the loop settles 46 mV
   low with a trim skew that no mismatch cancels in the nominal deck.
-- Findings 14, 17 and 26, the rest phase: the sweep of doc/notes/loop-droop-sweep.rst named
+- Findings 14, 17 and case B, the rest phase: the sweep of doc/notes/loop-droop-sweep.rst named
   the worst phases, and the droop row misses at 274 mV at ss, 217 mV at tt and 211 mV at ff.
 - Findings 15 and 22: both drawn blocks pass DRC and LVS, and LVS catches the open trim unit.
 - Finding 23: fout_floor, fout_ceiling, the tap duty rows and the trimmed ratios are met, and
