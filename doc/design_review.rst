@@ -299,3 +299,164 @@ table lists every row of the latest clean run.
   8638273 and 5587d6c); a scratch run outside the repository with A and B held gave 0.60 against
   2.05 mW. The gate costs 0.5 to 1.1 ns of setup slack at the slow corner
   (doc/notes/flow-controller-power.rst).
+
+Fourth reading, after the drawn core
+------------------------------------
+
+The drawn core missed the droop row (274 mV at ss, 217 mV at tt and 211 mV at ff) and the
+controller missed setup by 8.15 ns at ss_n40C_1v60, so the plan was revised: a sense path with
+one pole on a compact ring pair, a coarse step at short beat periods, and a code held as
+thermometer segments and a fine thermometer so that every step is a shift. The revision took its
+figures from a transient of the extracted core at ss and a stock-flow trial of the bare
+recurrence. It was read against the specification by a reviewer who had no part in it, and
+findings 25 to 29 were each checked against the plan's figures and the measured sequence. The
+plan's levers were then tried on the loop model with the block figures that CI measured on the
+drawn core, over all eight rest phases at every corner, and two of the trials changed the plan
+again (findings 30 and 31). Each fix is in the plan, and no limit is eased.
+
+The result column gives what is known from ``.ci/run`` on a clean clone of commit 154c3ec, on the
+extracted layout of ddr_vi_pair and ddr_vco_pair. The revised sense path and the restructured
+controller are not built yet, so most of these rows record a miss or a missing check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 9 24 18 21
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - 25
+     - The droop budget started detection at the first change of (A, B), but after rest that
+       change takes no step. The code first moves one to two REF cycles after the second change,
+       which can lie half a beat cycle from the rest phase (0.53 at a 53 % tap duty). With a sense
+       lag of 10 ns and K_V of 300 MHz/V, VOUT falls freely for 69 to 76 ns, that is 167 to
+       202 mV, where 90 mV was budgeted. The plan also split the measured 261 mV into 140 mV
+       before the first code move and 120 mV after it, where its own sequence gives 167 and 94 mV.
+     - blocks droop, wrong budget
+     - Detection is counted from the second change, and the first code move must come within
+       62 ns at the worst phase. That asks for a sense lag of 5 to 8 ns and K_V of 400 to
+       500 MHz/V at ss and -40 C with f0 near 150 MHz (revised by finding 31). The split is
+       corrected. A step at the first change after rest is taken only if the model shows rest
+       staying quiet.
+     - ``loadstep`` at the worst named phases of every corner, with the times of the first
+       change, the first code move and the minimum printed beside the model's
+     - The droop misses at 274, 217 and 211 mV at ss, tt and ff. The bench does not print the
+       three times yet. A step at the first change after rest raised the model's 5 mA ripple at
+       ff from 7.1 to 46.1 mV and lowered no droop (note "A step at the first change after rest
+       breaks the deadband"), so it stays off.
+   * - 26
+     - A ceiling of 1.25 of rest with ten trim LSB of 1.8 % gives 1.475, and at ff the ring speeds
+       up more than its current (1.45 times the current gave 1.51 times the frequency), so the
+       trimmed ceiling reaches 1.25^1.11 x 1.18 = 1.51. That is past the 1.45 of the row and the
+       alias edge of 1.47 at 53 % duty, so a VOUT near VIN reads as low and is held there.
+     - breaks function
+     - The ceiling stays at 1.2 of rest, as drawn, and the trim LSB is held to 1.6 % of f0 or
+       less, so that 1.2^1.11 x 1.16 = 1.42. The margin is checked at ff.
+     - Rows fout_ceiling and fout_ceiling_trimmed; ``wakehigh`` at ff (row wake_from_vin)
+     - fout_ceiling is met at 1.22 (ff), and fout_ceiling_trimmed at 1.37 (tt, the only corner
+       of the mismatch run). The trim unit is 2.55 um, a step of about 2.5 % of f0 by the
+       estimate in the note "Trim search in the vcopair deck", above the 1.6 % asked. No bench
+       measures the step alone, and no row holds the trimmed ceiling at ff. The wake from VIN at
+       ff settles inside the band but misses its time (5.97 us against 5 us).
+   * - 27
+     - Diodes carrying the starve current, one lever of the revised sense path, would add about
+       13.8 times the input current for the pair. That is over 100 uA at tt, where 27 uA is left
+       under the quiescent row (323 uA drawn).
+     - blocks quiescent_1ma
+     - The lever is dropped. The pole of the bias nets is cut by removing diode stages and wire
+       instead.
+     - ``quiescent`` at tt; ``senselag`` at every corner
+     - quiescent_1ma is met at 323 uA, and no diode was added. The sense path with fewer diode
+       stages is not built yet, so sense_lag still misses at 40 to 59 ns against 20 ns.
+   * - 28
+     - A coarse step of 16 units a quarter, doubled by a change of both bits and joined by a kick
+       of about 5 units, can move the code by 37 units in one edge. A fine part of 15 units then
+       needs the segments to move by three, and the wider select adds a mux2 level (about 0.8 ns)
+       to a recurrence that closed with only 0.009 ns to spare.
+     - blocks flow_setup_slack
+     - One edge moves the code by at most 16 units, and a move of exactly 16 is one segment with
+       the fine part held. The coarse step becomes 8 units a quarter (dropped by finding 30).
+     - Flow slack rows; controller bench cases at the cap
+     - Not built yet. The controller of that run holds a binary accumulator with saturating adds
+       (item ctrl-restructure in ``signoff/pending``), flow_setup_slack misses at -8.154 ns at
+       ss_n40C_1v60, and the bench has no case at the cap.
+   * - 29
+     - A kick taken back after the code saturated pumps the code. On a release to 0.1 mA at ff,
+       a coarse down edge of 8 units and a kick of 5 at code 6 saturate at 0, and taking back the
+       5 leaves code 5. That passes 1.45 mA into a 0.1 mA load and lifts VOUT by about 45 mV a
+       REF cycle. The same happens at 127.
+     - breaks the light-load rows
+     - The kick is registered as it was applied, clipped at the rails on its own edge, and only
+       that amount is taken back.
+     - Controller bench case of saturation with a kick outstanding; ``lightload`` at every corner
+     - The bench case is not written yet, because the controller that applies the kick to the
+       code is not built. The RTL of that run adds p outside the accumulator, so a kick lost at a
+       rail is never taken back from it. lightload_mean and lightload_ripple are met at every
+       corner (worst ripple 22.7 mV at ff).
+   * - 30
+     - On the loop model with the drawn core's block figures, the coarse step of the revised plan
+       (4 or 8 units a quarter at gaps of one or two cycles, even only on runs of changes that say
+       VOUT is low) lowered the ss droop but made the loop cycle at tt and ff, where a unit
+       carries two to three times the current. The light-load ripple rose to 218 to 370 mV, the
+       5 mA ripple to as much as 1.9 V and the ff droop to as much as 454 mV.
+     - breaks the ripple and light-load rows
+     - No coarse step. The step law keeps its values, moves whole units as a shift and keeps its
+       fraction in a fraction register, and the sense path closes the droop (finding 31). The cap
+       of 16 units an edge from finding 28 stays for the step, the change of both bits and the
+       kick together.
+     - Model trials of the droop at three corners and of the ripple at 5 and 0.1 mA;
+       ``regulate`` and ``lightload`` at every corner
+     - Neither the RTL nor the model of that run has a coarse step. ripple_5ma is met at 12.6 mV and
+       lightload_ripple at 22.7 mV, worst over the corners. The trials are tabulated in the
+       plan, "demi-droop architecture", section "Droop and the rest phase". The model's own trial
+       list still holds only the trials made with the schematic core's figures.
+   * - 31
+     - Finding 25 asked for 5 to 8 ns of sense lag at every corner, but on the model the levers
+       differ by corner. At ss the lag is already short (tau 9.8 ns), and rings near 150 MHz
+       with K_V/f0 held take the worst phase from 291 to 148 mV (205 mV at 120 MHz). At tt and
+       ff (tau 24.6 and 25.6 ns), halving the lag takes 245 and 333 mV to 183 and 190 mV, and
+       a higher K_V at ff made the loop ring at 5 mA.
+     - blocks droop, wrong target
+     - The targets are set by corner. At ss and -40 C the rings rest near 150 MHz with K_V/f0
+       held near 2.75/V, since K_V of 450 MHz/V at today's f0 left the loop unstable after the
+       step, with 1.4 V of droop. At tt and ff the sense tau is about 12 ns at most, and less at
+       ff (sense_lag_small near 28 ns). At ff, K_V/f0 stays at 2.24/V or lower.
+     - ``ccorange`` and ``senselag`` at every corner; ``loadstep`` at the worst named phases
+     - Not met, because the revised sense path is not built. The rings rest at 95 MHz at ss,
+       sense_lag is 40 to 59 ns and sense_lag_small about 57 ns, kvco misses at 230 MHz/V at ss
+       and 85 C, and the droop is 274, 217 and 211 mV at ss, tt and ff.
+
+Note that the same model rang at 5 mA at ff (420 mV) with the drawn core's figures, where the
+transistors hold 12.6 mV. Its ff lag, a single pole taken from sense_lag_small, overstates the
+phase lag there, so its ff figures are trusted only once its 5 mA ripple matches the
+transistors' at each corner. That comparison is not built yet.
+
+Two lower findings of the same reading are also fixed in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 24 18 20
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - The recorded rest-phase sweep costs 2 to 6 CPU minutes per stopped run, and two clean
+       CI runs took 39 and 51 minutes.
+     - misses the 30 minute aim
+     - Find where CI spends its time, and cut it.
+     - CI time printed by ``.ci/run``
+     - 51 minutes in the run of 154c3ec. The time has not been broken down or cut yet.
+   * - Code flip-flops without set or clear would drive the array with the code from before
+       power-down for the 60 to 70 ns after pd falls, until the preset is loaded.
+     - stale code at wake
+     - The array's drivers are enabled by the controller's synchronised release, not by pd
+       alone.
+     - Reset test in Icarus (row ctrl_reset_unknowns); ``wake``
+     - Does not arise in that run, since its code registers clear on pd and load the preset
+       through the two-flop release. ctrl_reset_unknowns is met at 0 and wake at 0.79 us. The
+       driver enable and a check of the array over those 60 to 70 ns are not built.
