@@ -108,3 +108,40 @@ driving only the select among the candidate sums, a 4-bit binary add in the accu
 recurrence whose carry moves the segment count, with the fraction's carry taken a cycle late,
 and the sigma-delta and gap counter built as parallel-prefix logic. The period, the derate and
 the input delays stay as they are.
+
+The controller as a shift register, first synthesis
+---------------------------------------------------
+
+A controller built to the plan's Controller table was written and synthesised once, on the design
+of commit 61c2ef4. It holds the code as 7 segment and 15 fine thermometer flip-flops without set
+or clear, moves it by 1, 2, 4 or 8 units in one edge as a shift chosen a cycle ahead for each
+value of ``a`` and ``b``, and keeps no binary add in that recurrence. The step and the kick are
+estimated on the lead bits of the code and the gain and rounded to a power of two, what a move
+leaves goes to a small register of owed units or to the fraction, and the kick is taken back in
+halves as the gap grows. It was kept on the branch ``ctrl-shift-wip`` and not merged, since it
+has no bench of its own yet and was not run in the loop.
+
+It was synthesised by the flow's ``synth`` step with ``mux4``, ``a222oi``, ``a221o(i)``,
+``edfxtp`` and the cells with three PMOS in series added to ``DONT_USE_CELLS``, and sized by
+``repair_design`` and ``repair_timing`` with no placement at ``ss_n40C_1v60`` under the flow's
+SDC, in a scratch folder outside the repository. It had 4075 cells and missed by 3.80 ns:
+
+==============================  ==========================================  ==============
+Registers                       Logic ahead                                 Slack (ns)
+==============================  ==========================================  ==============
+code flip-flops                 select by ``a`` and ``b``, shift, wrap      -1.77
+next edge's commands            context, move choice, select                -2.48
+owed units                      two adds with saturation, then the select   -3.80
+fraction                        8-bit add and subtract                      -2.47
+sigma-delta                     8-bit add                                   -1.36
+step and kick look-ups          gap count, table                            -1.94 to -2.11
+==============================  ==========================================  ==============
+
+Two causes stand out. Yosys maps every add of this flow, even the sigma-delta's 8 bits, as a
+ripple carry of ``a21oi`` and ``nor2`` cells at about 0.6 ns a bit at ``ss_n40C_1v60``, and ABC
+does not restructure it; the flow's wrapped prefix adders need a hierarchical OpenROAD run. And
+the owed units take a decrement for a delivery and an increment for a remainder in series, with
+a saturation after each, ahead of their select (7.4 ns from the command flip-flops). The next form
+writes the adds as parallel-prefix logic in the RTL, gives the owed units one add of a
+precomputed signed term, and forms the move choice one more cycle ahead, so that only a select
+follows the inputs. This is the first attempt at flow_setup_slack on the new structure.
