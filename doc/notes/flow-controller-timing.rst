@@ -145,3 +145,17 @@ a saturation after each, ahead of their select (7.4 ns from the command flip-flo
 writes the adds as parallel-prefix logic in the RTL, gives the owed units one add of a
 precomputed signed term, and forms the move choice one more cycle ahead, so that only a select
 follows the inputs. This is the first attempt at flow_setup_slack on the new structure.
+
+The second attempt did those things: adds as Kogge-Stone prefixes in the RTL, one registered
+term a cycle for the owed units, the beat state (gap, timeout, direction, soft start) formed a
+cycle ahead for each value of ``a`` and ``b``, the moves of a valid change formed two cycles ahead
+for gaps of 1, 2, 3 and longer, the next code of each value of ``a`` and ``b`` formed from the
+flip-flops so that the inputs pick one of four, and flip-flops without reset wherever the wake
+sequence clears them. Sized before placement it reached -0.58 ns at ``ss_n40C_1v60``, and the
+stock flow on the same netlist gave -1.35 ns after clock tree synthesis and -1.58 ns after global
+routing, so placement and wiring cost about 1 ns. Three later forms of the command logic moved the
+worst path between groups (the moves of a change, the commands of the next edge, the beat state,
+the carry count) at -0.6 to -0.9 ns before placement. Each edge's decision holds about twelve
+levels of logic, which the two cycles of look-ahead split into two halves of six, and at
+``ss_n40C_1v60`` a cycle after placement has room for about five. The trials are kept on the
+branch ``ctrl-shift-wip``; the RTL of the product is unchanged by them.
