@@ -10,8 +10,7 @@ module ddr_loop_model #(
   parameter int P_BY_CODE = 1,
   parameter int P_CAP = 4,
   parameter int P_SHIFT = 2,
-  parameter int CODE_FLOOR = 1,
-  parameter int G_FIRST = 0
+  parameter int CODE_FLOOR = 1
 );
 
   // Block figures at one corner, from the block benches
@@ -61,9 +60,10 @@ module ddr_loop_model #(
   real phase_ref = 0.0, phase_out = 0.0, time_s = 0.0;
   logic clk = 1'b0, pd = 1'b0, a = 1'b0, b = 1'b0;
   logic [6:0] seg;
-  logic [3:0] bin;
-  logic dither;
+  logic [14:0] fine;
+  logic dither, drive;
   real units, units_applied = 0.0;
+  integer code;
   integer wave_vout = 0, wave_input = 0, wave_load = 0;
   string wave_name;
 
@@ -73,9 +73,9 @@ module ddr_loop_model #(
   real edges [0:4];
 
   ddr_ctrl #(.G_MAX(G_MAX), .P_KNEE(P_KNEE), .FALL(FALL), .KP(KP), .P_BY_CODE(P_BY_CODE),
-             .P_CAP(P_CAP), .P_SHIFT(P_SHIFT), .CODE_FLOOR(CODE_FLOOR), .G_FIRST(G_FIRST)) control (
+             .P_CAP(P_CAP), .P_SHIFT(P_SHIFT), .CODE_FLOOR(CODE_FLOOR)) control (
     .clk(clk), .pd(pd), .a(a), .b(b), .preset(preset_code[6:0]),
-    .seg(seg), .bin(bin), .dither(dither)
+    .seg(seg), .fine(fine), .dither(dither), .drive(drive)
   );
 
   // Buffered ring tap, high for its duty share from its rising edge
@@ -127,8 +127,8 @@ module ddr_loop_model #(
   endfunction
 
   // Count units on, after the output bridges and gate drivers
-  always @(seg, bin, dither) units = 16 * $countones(seg) + 8 * bin[3] + 4 * bin[2] + 2 * bin[1] + bin[0]
-                                    + dither_share * dither;
+  always @(seg, fine) code = 16 * $countones(seg) + $countones(fine);
+  always @(code, dither, drive) units = drive ? code + dither_share * dither : 0.0;
   always @(units) units_applied <= #(t_output * 1.0e12) units;
 
   // Read a real plusarg when given

@@ -41,7 +41,6 @@ set trial_list {
     fall_1        {FALL 1}                                 {}
     fall_1_knee_4 {FALL 1 P_KNEE 4}                        {}
     gmax_128_knee_4 {G_MAX 128 P_KNEE 4}                   {}
-    first_step    {G_FIRST 64}                             {}
     kvco_1.5      {P_KNEE 4 KP 1365}                       {kvco 1.5}
     lag_half      {}                                       {tau_sense 0.5}
     output_0.3    {}                                       {t_output 0.3e-9}
@@ -70,7 +69,7 @@ set trial_list {
 }
 
 # Every trial starts from the first cut's controller
-set first_cut {G_MAX 64 P_KNEE 6 FALL 2 KP 2048 P_BY_CODE 0 P_CAP 127 P_SHIFT 3 CODE_FLOOR 4 G_FIRST 0}
+set first_cut {G_MAX 64 P_KNEE 6 FALL 2 KP 2048 P_BY_CODE 0 P_CAP 127 P_SHIFT 3 CODE_FLOOR 4}
 set trials [dict create]
 foreach {name parameters adjust} $trial_list {
     dict set trials $name [list $parameters $adjust]
