@@ -119,11 +119,13 @@ set block [lrange $arguments 0 end-1]
 if {[catch {
     set settings [looprun::loadstep_settings [file join $root benches loadstep.sp] $env(SIGNOFF_VDD)]
     set droops [dict create]
+    set events [dict create]
     set placed 0
     foreach phase [dict get $settings phases] {
         puts "model: rest phase [looprun::phase_name $phase]"
         set result [looprun::placed_step $work $image $block $phase [dict get $settings preset]]
         dict set droops [dict get $result name] [dict get $result droop_v]
+        dict set events [dict get $result name] [dict filter $result key *_ns]
         incr placed [dict get $result placed]
     }
     puts "model: running 5 mA"
@@ -138,6 +140,11 @@ lassign [loopfig::worst $droops] worst droop
 # Report
 dict for {name value} $droops {
     puts "droop_${name}_v = $value"
+}
+dict for {name times} $events {
+    foreach figure {first_change first_move minimum} {
+        puts [format "%s_%s_ns = %.1f" $figure $name [dict get $times ${figure}_ns]]
+    }
 }
 puts "droop_v = $droop"
 puts "phases_placed = $placed"

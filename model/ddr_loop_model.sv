@@ -63,8 +63,10 @@ module ddr_loop_model #(
   logic [14:0] fine;
   logic dither, drive;
   real units, units_applied = 0.0;
-  integer code;
-  integer wave_vout = 0, wave_input = 0, wave_load = 0;
+  logic [1:0] beat_state = 2'b00;
+  integer code, beat_written = -1, code_written = -1;
+  real beat_written_at = -1.0, code_written_at = -1.0;
+  integer wave_vout = 0, wave_input = 0, wave_load = 0, wave_beat = 0, wave_code = 0;
   string wave_name;
 
   // Placement state, read from the sampled beat as the bench reads it
@@ -268,9 +270,13 @@ module ddr_loop_model #(
       wave_vout = $fopen({wave_name, ".vout.spice"}, "w");
       wave_input = $fopen({wave_name, ".input.spice"}, "w");
       wave_load = $fopen({wave_name, ".load.spice"}, "w");
+      wave_beat = $fopen({wave_name, ".beat.txt"}, "w");
+      wave_code = $fopen({wave_name, ".code.txt"}, "w");
       $fdisplay(wave_vout, "* VOUT of the loop model\nvmodel_vout vout 0 pwl(");
       $fdisplay(wave_input, "* VIN current of the loop model, 1 V per A\nvmodel_input input 0 pwl(");
       $fdisplay(wave_load, "* load current of the loop model, 1 V per A\nvmodel_load load 0 pwl(");
+      $fdisplay(wave_beat, "* beat state 2A + B of the loop model at each REF edge");
+      $fdisplay(wave_code, "* code of the loop model at each change");
     end
 
     // Start powered down
@@ -296,8 +302,9 @@ module ddr_loop_model #(
         if (phase_ref >= 1.0) begin
           phase_ref = phase_ref - 1.0;
           clk = 1'b1;
-          a <= #(t_sample * 1.0e12) square(phase_out, duty0);
-          b <= #(t_sample * 1.0e12) square(phase_out - spacing, duty2);
+          beat_state = {square(phase_out, duty0), square(phase_out - spacing, duty2)};
+          a <= #(t_sample * 1.0e12) beat_state[1];
+          b <= #(t_sample * 1.0e12) beat_state[0];
           if (placing == 1) place(quarter(phase_out));
           if (placing == 1 && time_s >= t_step_latest) start_step();
         end
@@ -312,20 +319,34 @@ module ddr_loop_model #(
       vout = vout + (i_array - i_load) * t_step / c_out;
       if (vout < 0.0) vout = 0.0;
 
-      // Write waveforms every nanosecond
+      // Write waveforms every nanosecond, and the sampled beat and the code at each change
       if (wave_vout != 0 && ($time % 1000) == 1) begin
         $fdisplay(wave_vout, "+ %.4e %.6f", time_s, vout);
         $fdisplay(wave_input, "+ %.4e %.6e", time_s, i_array + iq);
         $fdisplay(wave_load, "+ %.4e %.6e", time_s, i_load);
+      end
+      if (wave_beat != 0 && beat_state != beat_written) begin
+        beat_written = beat_state;
+        beat_written_at = time_s;
+        $fdisplay(wave_beat, "+ %.5e %0d", time_s, beat_written);
+      end
+      if (wave_code != 0 && code != code_written) begin
+        code_written = code;
+        code_written_at = time_s;
+        $fdisplay(wave_code, "+ %.5e %0d", time_s, code_written);
       end
     end
     if (wave_vout != 0) begin
       $fdisplay(wave_vout, "+ )");
       $fdisplay(wave_input, "+ )");
       $fdisplay(wave_load, "+ )");
+      if (time_s > beat_written_at) $fdisplay(wave_beat, "+ %.5e %0d", time_s, beat_written);
+      if (time_s > code_written_at) $fdisplay(wave_code, "+ %.5e %0d", time_s, code_written);
       $fclose(wave_vout);
       $fclose(wave_input);
       $fclose(wave_load);
+      $fclose(wave_beat);
+      $fclose(wave_code);
     end
     $finish;
   end

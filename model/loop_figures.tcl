@@ -92,3 +92,26 @@ proc loopfig::worst {figures} {
     }
     return $pick
 }
+
+# Time of the first change after a time, in a waveform that holds each value to its next point
+proc loopfig::first_change {wave from} {
+    set held {}
+    foreach {time value} $wave {
+        if {$time <= $from} {
+            set held $value
+        } elseif {$held eq {}} {
+            error "no point at or before $from s"
+        } elseif {$value != $held} {
+            return $time
+        }
+    }
+    error "no change after $from s"
+}
+
+# First change of the beat, first code move and droop minimum, in ns from the load edge
+proc loopfig::step_events {beat code edge lowest_at} {
+    return [dict create \
+        first_change_ns [expr {1e9 * ([first_change $beat $edge] - $edge)}] \
+        first_move_ns [expr {1e9 * ([first_change $code $edge] - $edge)}] \
+        minimum_ns [expr {1e9 * ($lowest_at - $edge)}]]
+}

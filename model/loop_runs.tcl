@@ -74,8 +74,9 @@ proc looprun::phase_name {index} {
     return "[lindex {10 11 01 00} [expr {$index / 2}]]_[lindex {up down} [expr {$index % 2}]]"
 }
 
-# Droop of the 1 to 8 mA step from one placed rest phase, stopped 0.8 us after the step
-# The loop starts as the bench does: VOUT at 1.40 V, the preset code, 1 mA from 20 to 70 ns.
+# Droop and event times of the 1 to 8 mA step from one placed rest phase
+# The run stops 0.8 us after the step. The loop starts as the bench does: VOUT at 1.40 V, the
+# preset code, 1 mA from 20 to 70 ns.
 proc looprun::placed_step {work image block phase preset} {
     set name [phase_name $phase]
     set wave [file join $work phase_$name]
@@ -98,8 +99,12 @@ proc looprun::placed_step {work image block phase preset} {
     if {[dict get $result at] > $stop - 0.1e-6} {
         error "rest phase $name: VOUT still falls at the end of the run"
     }
-    return [dict create name $name droop_v [dict get $result droop_v] \
-                placed [dict get $placing placed] step_at $step]
+    if {[catch {loopfig::step_events [loopfig::read $wave.beat.txt] [loopfig::read $wave.code.txt] \
+                    $step [dict get $result at]} events]} {
+        error "rest phase $name: $events"
+    }
+    return [dict merge $events [dict create name $name droop_v [dict get $result droop_v] \
+                placed [dict get $placing placed] step_at $step]]
 }
 
 # Mean and ripple over the last 2 us of 6 us

@@ -29,6 +29,20 @@ set first [loopfig::worst {0.100 0.131 0.550 0.148}]
 set second [loopfig::worst {0.550 0.148 0.100 0.131}]
 report worst [expr {$first eq {0.550 0.148} && $second eq {0.550 0.148}}] "$first, $second"
 
+# Time the events of a step, with changes before the edge ignored and moves up and down
+proc case_file {name} {
+    global root
+    return [file join $root tests cases model_$name.txt]
+}
+set beat [loopfig::read [case_file beat_good]]
+set events [loopfig::step_events $beat [loopfig::read [case_file code_good]] 1e-6 1.12e-6]
+report events [expr {abs([dict get $events first_change_ns] - 37.2) < 0.01
+                     && abs([dict get $events first_move_ns] - 51.2) < 0.01
+                     && abs([dict get $events minimum_ns] - 120.0) < 0.01}] $events
+set events [loopfig::step_events $beat [loopfig::read [case_file code_down]] 1e-6 1.083e-6]
+report move_down [expr {abs([dict get $events first_move_ns] - 44.8) < 0.01
+                        && abs([dict get $events minimum_ns] - 83.0) < 0.01}] $events
+
 # Expect every broken input to fail
 foreach {name script expected} {
     missing  {loopfig::read [case_path absent]}                 "waveform missing"
@@ -38,6 +52,8 @@ foreach {name script expected} {
     window   {loopfig::peak_to_peak $wave 7e-6 8e-6}            "no point between"
     no_phase {loopfig::worst {}}                                "no figures"
     text     {loopfig::worst {0.1 0.12 0.2 abc}}                "not a number"
+    held     {loopfig::first_change [loopfig::read [case_file beat_held]] 1e-6} "no change after"
+    late     {loopfig::first_change [loopfig::read [case_file beat_late]] 1e-6} "no point at or before"
 } {
     set ok [expr {[catch $script message] == 1}]
     report $name [expr {$ok && [string match *$expected* $message]}] $message
