@@ -55,7 +55,7 @@ proc block_figures {bench names} {
 # Characterise the blocks at this corner
 set front [block_figures ccorange {f0_mhz kvco_mhz_per_v fmin_ratio fmax_ratio rest_ratio iq_ua
                                    tap0_duty_pct tap2_duty_pct tap_spacing}]
-set lag [block_figures senselag {lag_small_ns}]
+set lag [block_figures senselag {lag_small_ns ratio_high vout_high_v ratio_low vout_low_v}]
 set unit [block_figures unitres {unit_r_kohm unit_r_low_kohm cout_pf}]
 
 # The 90 % time of a first-order lag is 2.3 time constants
@@ -66,6 +66,10 @@ set arguments [list \
     +kvco=[expr {[dict get $front kvco_mhz_per_v] * 1e6}] \
     +fmin_ratio=[dict get $front fmin_ratio] \
     +fmax_ratio=[dict get $front fmax_ratio] \
+    +ratio_low=[dict get $lag ratio_low] \
+    +v_ratio_low=[dict get $lag vout_low_v] \
+    +ratio_high=[dict get $lag ratio_high] \
+    +v_ratio_high=[dict get $lag vout_high_v] \
     +duty0=[expr {[dict get $front tap0_duty_pct] / 100.0}] \
     +duty2=[expr {[dict get $front tap2_duty_pct] / 100.0}] \
     +spacing=[dict get $front tap_spacing] \

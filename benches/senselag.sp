@@ -40,7 +40,7 @@ xsample_b tap2 ck_ref b vin 0 ddr_dff
 cclock_load ck_ref 0 10f
 
 .control
-save v(ck_ref) v(tap0) v(half)
+save v(ck_ref) v(tap0) v(half) v(vout)
 tran 50p 1100n 0 50p
 
 * Judge the steps, each edge and then the end of the run
@@ -48,5 +48,15 @@ compose step_edges values 200.05n 380.05n 560.05n 740.05n 920.05n 1100n
 source benches/measure/sense_lag.ctl
 echo "lag_ns = $&lag_ns"
 echo "lag_small_ns = $&lag_small_ns"
+
+* Report where the ring pair settles on the two large steps, for the loop model's ring law
+let ratio_high = end_ratios[0]
+let vout_high_v = end_vouts[0]
+let ratio_low = end_ratios[1]
+let vout_low_v = end_vouts[1]
+echo "ratio_high = $&ratio_high"
+echo "vout_high_v = $&vout_high_v"
+echo "ratio_low = $&ratio_low"
+echo "vout_low_v = $&vout_low_v"
 .endc
 .end

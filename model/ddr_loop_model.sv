@@ -18,8 +18,12 @@ module ddr_loop_model #(
   real f0 = 168.0e6;           // Hz, REF ring at VREF (ccorange f0_mhz)
   real rest_ratio = 1.0;       // f_OUT/f_REF with VOUT at VREF, the ring pair's offset (ccorange)
   real kvco = 408.0e6;         // Hz/V, OUT ring against VOUT (ccorange kvco_mhz_per_v)
-  real fmin_ratio = 0.62;      // f_OUT/f_REF floor of the clamp (ccorange)
-  real fmax_ratio = 1.33;      // f_OUT/f_REF ceiling of the clamp (ccorange)
+  real fmin_ratio = 0.62;      // f_OUT/f_REF with VOUT at 0 V (ccorange)
+  real fmax_ratio = 1.33;      // f_OUT/f_REF with VOUT at VIN (ccorange)
+  real ratio_low = 0.75;       // f_OUT/f_REF with VOUT at v_ratio_low (senselag ratio_low)
+  real v_ratio_low = 1.25;     // V (senselag vout_low_v)
+  real ratio_high = 1.20;      // f_OUT/f_REF with VOUT at v_ratio_high (senselag ratio_high)
+  real v_ratio_high = 1.55;    // V (senselag vout_high_v)
   real duty0 = 0.5;            // tap 0 high share of a period (ccorange tap0_duty_pct)
   real duty2 = 0.5;            // tap 2 high share of a period (ccorange tap2_duty_pct)
   real spacing = 0.2;          // tap 2 rise behind tap 0 rise, share of a period (ccorange tap_spacing)
@@ -85,8 +89,21 @@ module ddr_loop_model #(
     return phase - $floor(phase) < duty;
   endfunction
 
-  function automatic real clamp(input real value, input real low, input real high);
-    return value < low ? low : (value > high ? high : value);
+  // f_OUT/f_REF against the sensed VOUT, linear between the measured points
+  // The clamp engages gradually, so its levels at 0 V and VIN are far from the ratios that a
+  // droop or an overshoot of 150 mV reaches. KVCO holds within 20 mV of VREF, where ccorange
+  // measures it.
+  real ring_v [0:6];
+  real ring_ratio [0:6];
+
+  function automatic real ratio_at(input real v);
+    if (v <= ring_v[0]) return ring_ratio[0];
+    for (int k = 1; k < 7; k++) begin
+      if (v < ring_v[k])
+        return ring_ratio[k - 1] + (ring_ratio[k] - ring_ratio[k - 1])
+                                   * (v - ring_v[k - 1]) / (ring_v[k] - ring_v[k - 1]);
+    end
+    return ring_ratio[6];
   endfunction
 
   function automatic real wrap(input real phase);
@@ -213,6 +230,10 @@ module ddr_loop_model #(
     take("kvco", kvco);
     take("fmin_ratio", fmin_ratio);
     take("fmax_ratio", fmax_ratio);
+    take("ratio_low", ratio_low);
+    take("v_ratio_low", v_ratio_low);
+    take("ratio_high", ratio_high);
+    take("v_ratio_high", v_ratio_high);
     take("duty0", duty0);
     take("duty2", duty2);
     take("spacing", spacing);
@@ -250,6 +271,18 @@ module ddr_loop_model #(
     if (!(edges[1] > 0.0 && edges[2] > edges[1] && edges[3] > edges[2] && edges[3] < 1.0)) begin
       $display("model: tap edges out of order: spacing %f, duty %f and %f", spacing, duty0, duty2);
       $fatal(1);
+    end
+
+    // Place the ring points from 0 V to VIN, no ratio below the one before
+    ring_v = '{0.0, v_ratio_low, vref - 0.02, vref, vref + 0.02, v_ratio_high, vdd};
+    ring_ratio = '{fmin_ratio, ratio_low, rest_ratio - 0.02 * kvco / f0, rest_ratio,
+                   rest_ratio + 0.02 * kvco / f0, ratio_high, fmax_ratio};
+    for (int k = 1; k < 7; k++) begin
+      if (!(ring_v[k] > ring_v[k - 1] && ring_ratio[k] >= ring_ratio[k - 1])) begin
+        $display("model: ring points out of order at %.3f V: ratio %.4f after %.4f at %.3f V",
+                 ring_v[k], ring_ratio[k], ring_ratio[k - 1], ring_v[k - 1]);
+        $fatal(1);
+      end
     end
 
     // Hold the step back until the beat is placed
@@ -291,10 +324,10 @@ module ddr_loop_model #(
       if (time_s >= t_release) pd = 1'b0;
 
       // Sense path and rings
-      // First-order lag and linear gain between the clamps (senselag, ccorange)
+      // First-order lag ahead of the measured ring law (senselag, ccorange)
       if (!pd) begin
         vsense = vsense + (vout - vsense) * (1.0 - $exp(-t_step / tau_sense));
-        f_out = clamp(rest_ratio * f0 + kvco * (vsense - vref), fmin_ratio * f0, fmax_ratio * f0);
+        f_out = f0 * ratio_at(vsense);
         phase_out = phase_out + f_out * t_step;
         phase_ref = phase_ref + f0 * t_step;
 

@@ -87,6 +87,16 @@ proc block_arguments {figures adjust} {
             dict set figures $name [dict get $adjust $name]
         }
     }
+
+    # Keep the ring law of the block sets linear up to the clamps
+    # The sets predate the ring points that senselag measures, so each clamp becomes a point
+    # where the line through the rest ratio meets it.
+    set rest [expr {[dict exists $figures rest_ratio] ? [dict get $figures rest_ratio] : 1.0}]
+    set slope [expr {[dict get $figures kvco] / [dict get $figures f0]}]
+    foreach {side clamp} {low fmin_ratio high fmax_ratio} {
+        dict set figures ratio_$side [dict get $figures $clamp]
+        dict set figures v_ratio_$side [expr {1.40 + ([dict get $figures $clamp] - $rest) / $slope}]
+    }
     set arguments {}
     dict for {name value} $figures {
         lappend arguments +$name=$value

@@ -2,10 +2,11 @@
 * Sense lag after VOUT steps
 
 * Needs step_edges as a vector (each VOUT edge, then the end of the run), after a transient that
-* saved v(ck_ref), v(tap0) and v(half). Each step is judged from its VOUT edge to the first time
-* that f_OUT/f_REF, taken cycle by cycle, reaches 90 % of the change between the 50 ns before the
-* edge and the 50 ns before the next one. lag_small_ns is the worst of the last two steps, which
-* the bench makes small. Edges are counted on the samples first, so no measure runs past the
+* saved v(ck_ref), v(tap0), v(half) and v(vout). Each step is judged from its VOUT edge to the
+* first time that f_OUT/f_REF, taken cycle by cycle, reaches 90 % of the change between the 50 ns
+* before the edge and the 50 ns before the next one. lag_small_ns is the worst of the last two
+* steps, which the bench makes small. end_ratios and end_vouts keep f_OUT/f_REF and VOUT over the
+* last 50 ns of each step. Edges are counted on the samples first, so no measure runs past the
 * last edge and fails. A stopped ring or a step that never settles stops ngspice with exit code 1.
 
 * Count rising edges, rounding away the error of the mean
@@ -70,6 +71,8 @@ end
 * Judge each step
 let step_count = length(step_edges) - 1
 let lags = vector(step_count)
+let end_ratios = 0*vector(step_count)
+let end_vouts = 0*vector(step_count)
 let found_all = 1
 let step = 0
 while step lt step_count
@@ -83,6 +86,10 @@ while step lt step_count
   end
   let start_ratio = mean(ratios*before)/mean(before)
   let end_ratio = mean(ratios*after)/mean(after)
+  let plateau_from = next_time - 50n
+  meas tran plateau_vout avg v(vout) from=$&plateau_from to=$&next_time
+  let end_ratios[step] = end_ratio
+  let end_vouts[step] = plateau_vout
   let progress = (ratios - start_ratio)/(end_ratio - start_ratio)
   let found = 0
   let index = 1
@@ -107,6 +114,10 @@ end
 * Take the worst step, and the worst of the last two
 if found_all eq 0
   echo "Error: sense lag: a step never reached 90 % of its change"
+  quit 1
+end
+if vecmin(end_vouts) le 0
+  echo "Error: sense lag: no v(vout) to average"
   quit 1
 end
 let lag_ns = vecmax(lags)

@@ -45,12 +45,13 @@ proc stand_in {taus out_rate tap} {
 }
 
 # Run one case and return its printed figures
-proc run_case {name taus {out_rate 1} {tap tap0}} {
+proc run_case {name taus {out_rate 1} {tap tap0} {saved "v(vout)"}} {
     global lines first last work
     set text [join [concat \
         [lrange $lines 0 [expr {$first - 1}]] \
         [list [stand_in $taus $out_rate $tap]] \
         [lrange $lines [expr {$last + 1}] end]] \n]
+    set text [string map [list "v(half) v(vout)" "v(half) $saved"] $text]
     set path [file join $work $name.sp]
     set channel [open $path w]
     puts $channel $text
@@ -62,7 +63,8 @@ proc run_case {name taus {out_rate 1} {tap tap0}} {
     }
     set figures [dict create exit $status error [lindex [regexp -inline -line {^Error: sense lag: .*$} $output] 0]]
     foreach line [split $output \n] {
-        if {[regexp {^(lag_ns|lag_small_ns) = (\S+)$} $line -> figure value]} {
+        if {[regexp {^(lag_ns|lag_small_ns|ratio_high|vout_high_v|ratio_low|vout_low_v) = (\S+)$} \
+                $line -> figure value]} {
             dict set figures $figure $value
         }
     }
@@ -95,14 +97,17 @@ proc check {name figures expected} {
 # Check known lags, and the worst picked in every order
 set long [expr {2.3026 * 10}]
 set short [expr {2.3026 * 4}]
-check tau_10ns [run_case tau_10ns {10n 10n 10n 10n 10n}] [list lag_ns $long 2 lag_small_ns $long 2]
+# The stand-in's f_OUT/f_REF is 1 + 4.08 (4/7 VOUT - 0.8), so 1.3497 at 1.55 V and 0.6503 at 1.25 V
+check tau_10ns [run_case tau_10ns {10n 10n 10n 10n 10n}] [list lag_ns $long 2 lag_small_ns $long 2 \
+    ratio_high 1.3497 0.005 vout_high_v 1.55 0.001 ratio_low 0.6503 0.005 vout_low_v 1.25 0.001]
 check tau_4ns [run_case tau_4ns {4n 4n 4n 4n 4n}] [list lag_ns $short 2 lag_small_ns $short 2]
 check large_slow [run_case large_slow {4n 10n 4n 4n 4n}] [list lag_ns $long 2 lag_small_ns $short 2]
 check small_first_slow [run_case small_first_slow {4n 4n 4n 10n 4n}] [list lag_ns $long 2 lag_small_ns $long 2]
 check small_last_slow [run_case small_last_slow {4n 4n 4n 4n 10n}] [list lag_ns $long 2 lag_small_ns $long 2]
 check step [run_case step {0.1n 0.1n 0.1n 0.1n 0.1n}] [list lag_ns 4 3 lag_small_ns 4 3]
 
-# Check that a stopped OUT ring, or one with no tap 0, stops ngspice before any figure
+# Check that a stopped OUT ring, or one with no tap 0 or no VOUT saved, stops ngspice before any
+# figure
 proc check_fails {name figures expected} {
     global failed
     set status [dict get $figures exit]
@@ -118,6 +123,7 @@ proc check_fails {name figures expected} {
 }
 check_fails stopped [run_case stopped {10n 10n 10n 10n 10n} 0] "Error: sense lag: a ring stopped"
 check_fails no_tap [run_case no_tap {10n 10n 10n 10n 10n} 1 tap1] "Error: sense lag: no v(tap0)"
+check_fails no_vout [run_case no_vout {10n 10n 10n 10n 10n} 1 tap0 ""] "Error: sense lag: no v(vout)"
 
 puts "senselag tests: [expr {$failed ? "$failed failed" : "all passed"}]"
 exit [expr {$failed > 0}]
