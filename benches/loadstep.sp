@@ -16,6 +16,9 @@ istep vout 0 pwl(0 0 1u 0 1.5u 7m)
 
 .control
 save vout xdut.ck_ref xdut.xcore.tap0 xdut.xcore.tap2 xdut.a xdut.b
++ xdut.en_s6 xdut.en_s5 xdut.en_s4 xdut.en_s3 xdut.en_s2 xdut.en_s1 xdut.en_s0
++ xdut.en_f14 xdut.en_f13 xdut.en_f12 xdut.en_f11 xdut.en_f10 xdut.en_f9 xdut.en_f8
++ xdut.en_f7 xdut.en_f6 xdut.en_f5 xdut.en_f4 xdut.en_f3 xdut.en_f2 xdut.en_f1 xdut.en_f0
 set root = "$ROOT"
 let place_from = 0.4u
 let ramp_earliest = 0.8u
@@ -75,14 +78,31 @@ while index lt count
     let band_share = 0.02
     source benches/measure/load_edge.ctl
     echo "settle_us = $&settle_us"
+    let events_to = final_from
 
     * Keep the whole step for the datasheet
     wrdata datasheet_vout.dat vout
     echo "datasheet: step at $&ramp_at s"
   else
     source benches/measure/droop_stop.ctl
+    let events_to = stop_at
   end
   echo "$droop_name = $&droop_v"
+
+  * Time the first change of (A, B), the first code move and the minimum
+  let beat_a = v(xdut.a)
+  let beat_b = v(xdut.b)
+  let array_code = 0*time
+  foreach bit s6 s5 s4 s3 s2 s1 s0
+    let array_code = array_code + 16*(v(xdut.en_$bit) gt level)
+  end
+  foreach bit f14 f13 f12 f11 f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0
+    let array_code = array_code + (v(xdut.en_$bit) gt level)
+  end
+  source benches/measure/step_events.ctl
+  echo "first_change_{$phase_name}_ns = $&first_change_ns"
+  echo "first_move_{$phase_name}_ns = $&first_move_ns"
+  echo "minimum_{$phase_name}_ns = $&minimum_ns"
   source benches/measure/worst_droop.ctl
   let placed_count = placed_count + placed
   let index = index + 1
