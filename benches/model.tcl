@@ -55,10 +55,9 @@ proc block_figures {bench names} {
 # Characterise the blocks at this corner
 set front [block_figures ccorange {f0_mhz kvco_mhz_per_v fmin_ratio fmax_ratio rest_ratio iq_ua
                                    tap0_duty_pct tap2_duty_pct tap_spacing}]
-set lag [block_figures senselag {lag_small_ns ratio_high vout_high_v ratio_low vout_low_v}]
+set lag [block_figures senselag {lag_small_tau_ns ratio_high vout_high_v ratio_low vout_low_v}]
 set unit [block_figures unitres {unit_r_kohm unit_r_low_kohm cout_pf}]
 
-# The 90 % time of a first-order lag is 2.3 time constants
 set arguments [list \
     +vdd=$env(SIGNOFF_VDD) \
     +f0=[expr {[dict get $front f0_mhz] * 1e6}] \
@@ -73,7 +72,7 @@ set arguments [list \
     +duty0=[expr {[dict get $front tap0_duty_pct] / 100.0}] \
     +duty2=[expr {[dict get $front tap2_duty_pct] / 100.0}] \
     +spacing=[dict get $front tap_spacing] \
-    +tau_sense=[expr {[dict get $lag lag_small_ns] * 1e-9 / 2.303}] \
+    +tau_sense=[expr {[dict get $lag lag_small_tau_ns] * 1e-9}] \
     +r_unit=[expr {[dict get $unit unit_r_kohm] * 1e3}] \
     +r_unit_low=[expr {[dict get $unit unit_r_low_kohm] * 1e3}] \
     +c_out=[expr {[dict get $unit cout_pf] * 1e-12}] \

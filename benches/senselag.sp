@@ -48,6 +48,7 @@ compose step_edges values 200.05n 380.05n 560.05n 740.05n 920.05n 1100n
 source benches/measure/sense_lag.ctl
 echo "lag_ns = $&lag_ns"
 echo "lag_small_ns = $&lag_small_ns"
+echo "lag_small_tau_ns = $&lag_small_tau_ns"
 
 * Report where the ring pair settles on the two large steps, for the loop model's ring law
 let ratio_high = end_ratios[0]

@@ -27,7 +27,7 @@ module ddr_loop_model #(
   real duty0 = 0.5;            // tap 0 high share of a period (ccorange tap0_duty_pct)
   real duty2 = 0.5;            // tap 2 high share of a period (ccorange tap2_duty_pct)
   real spacing = 0.2;          // tap 2 rise behind tap 0 rise, share of a period (ccorange tap_spacing)
-  real tau_sense = 12.0e-9;    // s, divider, converter and mirror lag (senselag lag_small_ns / 2.303)
+  real tau_sense = 12.0e-9;    // s, divider, converter and mirror lag (senselag lag_small_tau_ns)
   real r_unit = 2290.0;        // ohm, one switch unit at VOUT = VREF (unitres unit_r_kohm)
   real r_unit_low = 2290.0;    // ohm, one switch unit at VOUT = v_low (unitres unit_r_low_kohm)
   real v_low = 1.15;           // V, VOUT of the second unitres point

@@ -5,8 +5,9 @@
 * saved v(ck_ref), v(tap0), v(half) and v(vout). Each step is judged from its VOUT edge to the
 * first time that f_OUT/f_REF, taken cycle by cycle, reaches 90 % of the change between the 50 ns
 * before the edge and the 50 ns before the next one. lag_small_ns is the worst of the last two
-* steps, which the bench makes small. end_ratios and end_vouts keep f_OUT/f_REF and VOUT over the
-* last 50 ns of each step. Edges are counted on the samples first, so no measure runs past the
+* steps, which the bench makes small. lag_small_tau_ns is the mean time to 63.2 % of the change
+* over the same two steps, one time constant of a first-order lag. end_ratios and end_vouts keep
+* f_OUT/f_REF and VOUT over the last 50 ns of each step. Edges are counted on the samples first, so no measure runs past the
 * last edge and fails. A stopped ring or a step that never settles stops ngspice with exit code 1.
 
 * Count rising edges, rounding away the error of the mean
@@ -71,6 +72,7 @@ end
 * Judge each step
 let step_count = length(step_edges) - 1
 let lags = vector(step_count)
+let taus = vector(step_count)
 let end_ratios = 0*vector(step_count)
 let end_vouts = 0*vector(step_count)
 let found_all = 1
@@ -93,8 +95,15 @@ while step lt step_count
   let progress = (ratios - start_ratio)/(end_ratio - start_ratio)
   let found = 0
   let index = 1
+  let timed = 0
   while index lt sample_count
     if sample_times[index] gt edge_time
+      if (timed eq 0)*(progress[index] ge 0.632)
+        let share = (0.632 - progress[index - 1])/(progress[index] - progress[index - 1])
+        let crossing = sample_times[index - 1] + share*(sample_times[index] - sample_times[index - 1])
+        let taus[step] = (crossing - edge_time)*1e9
+        let timed = 1
+      end
       if progress[index] ge 0.9
         let share = (0.9 - progress[index - 1])/(progress[index] - progress[index - 1])
         let crossing = sample_times[index - 1] + share*(sample_times[index] - sample_times[index - 1])
@@ -107,7 +116,8 @@ while step lt step_count
   end
   let found_all = found_all*found
   let lag = lags[step]
-  echo "senselag: step $&step ratio $&start_ratio to $&end_ratio, lag $&lag ns, found $&found"
+  let tau = taus[step]
+  echo "senselag: step $&step ratio $&start_ratio to $&end_ratio, lag $&lag ns, tau $&tau ns, found $&found"
   let step = step + 1
 end
 
@@ -122,3 +132,4 @@ if vecmin(end_vouts) le 0
 end
 let lag_ns = vecmax(lags)
 let lag_small_ns = vecmax(lags[step_count - 2, step_count - 1])
+let lag_small_tau_ns = mean(taus[step_count - 2, step_count - 1])

@@ -63,7 +63,7 @@ proc run_case {name taus {out_rate 1} {tap tap0} {saved "v(vout)"}} {
     }
     set figures [dict create exit $status error [lindex [regexp -inline -line {^Error: sense lag: .*$} $output] 0]]
     foreach line [split $output \n] {
-        if {[regexp {^(lag_ns|lag_small_ns|ratio_high|vout_high_v|ratio_low|vout_low_v) = (\S+)$} \
+        if {[regexp {^(lag_ns|lag_small_ns|lag_small_tau_ns|ratio_high|vout_high_v|ratio_low|vout_low_v) = (\S+)$} \
                 $line -> figure value]} {
             dict set figures $figure $value
         }
@@ -99,11 +99,18 @@ set long [expr {2.3026 * 10}]
 set short [expr {2.3026 * 4}]
 # The stand-in's f_OUT/f_REF is 1 + 4.08 (4/7 VOUT - 0.8), so 1.3497 at 1.55 V and 0.6503 at 1.25 V
 check tau_10ns [run_case tau_10ns {10n 10n 10n 10n 10n}] [list lag_ns $long 2 lag_small_ns $long 2 \
+    lag_small_tau_ns 10 1.5 \
     ratio_high 1.3497 0.005 vout_high_v 1.55 0.001 ratio_low 0.6503 0.005 vout_low_v 1.25 0.001]
-check tau_4ns [run_case tau_4ns {4n 4n 4n 4n 4n}] [list lag_ns $short 2 lag_small_ns $short 2]
-check large_slow [run_case large_slow {4n 10n 4n 4n 4n}] [list lag_ns $long 2 lag_small_ns $short 2]
-check small_first_slow [run_case small_first_slow {4n 4n 4n 10n 4n}] [list lag_ns $long 2 lag_small_ns $long 2]
-check small_last_slow [run_case small_last_slow {4n 4n 4n 4n 10n}] [list lag_ns $long 2 lag_small_ns $long 2]
+check tau_4ns [run_case tau_4ns {4n 4n 4n 4n 4n}] [list lag_ns $short 2 lag_small_ns $short 2 \
+    lag_small_tau_ns 4 1.5]
+check large_slow [run_case large_slow {4n 10n 4n 4n 4n}] [list lag_ns $long 2 lag_small_ns $short 2 \
+    lag_small_tau_ns 4 1.5]
+
+# The time constant is the mean of the two small steps, so one slow step gives 7 ns either way
+check small_first_slow [run_case small_first_slow {4n 4n 4n 10n 4n}] [list lag_ns $long 2 lag_small_ns $long 2 \
+    lag_small_tau_ns 7 1.5]
+check small_last_slow [run_case small_last_slow {4n 4n 4n 4n 10n}] [list lag_ns $long 2 lag_small_ns $long 2 \
+    lag_small_tau_ns 7 1.5]
 check step [run_case step {0.1n 0.1n 0.1n 0.1n 0.1n}] [list lag_ns 4 3 lag_small_ns 4 3]
 
 # Check that a stopped OUT ring, or one with no tap 0 or no VOUT saved, stops ngspice before any
