@@ -2,7 +2,7 @@ Model droop against transistors
 ===============================
 
 The loop model (``model/ddr_loop_model.sv``) runs the controller RTL in Icarus around a
-real-number loop: a first-order sense lag, a linear ring gain between the clamps, two sampled
+real-number loop: a first-order sense lag, a ring law through measured points, two sampled
 taps, the switch array, the 1 ohm source and the output capacitor. ``benches/model.tcl`` runs the
 block benches at the same corner first and passes their figures in:
 
@@ -14,7 +14,9 @@ f0, rest ratio, KVCO, clamp ratios  f0_mhz, rest_ratio, kvco_mhz_per_v,   ccoran
 Tap duty cycles and spacing         tap0_duty_pct, tap2_duty_pct,         ccorange
                                     tap_spacing
 Quiescent current                   iq_ua                                 ccorange
-Sense lag                           lag_small_ns (as 2.303 tau)           senselag
+Ring ratio near 1.25 and 1.55 V     ratio_low, vout_low_v, ratio_high,    senselag
+                                    vout_high_v
+Sense lag                           lag_small_tau_ns (as tau)             senselag
 Unit resistance at 1.40 and 1.15 V  unit_r_kohm, unit_r_low_kohm          unitres
 Output capacitance                  cout_pf                               unitres
 =================================== ===================================== =========
@@ -102,3 +104,7 @@ and 252 mV at ff, so the agreement at those corners does not improve, and its 5 
 cycles (321 mV peak to peak against 6 to 13 mV on transistors, 420 mV with the pole of the 90 %
 time). A 10 ns pole at ff gave 9 mV on commit 4614c67. The model therefore still lacks what damps the transistor
 loop at ff, and the 5 mA and light-load figures of the model are not to be trusted there.
+
+The model now takes its tau from the time to 63.2 % of the same steps and its ring law from
+measured points, and it no longer cycles at 5 mA at ff (model-ff-ringing). The figures above are
+from the model before that change.
