@@ -90,6 +90,34 @@ about 48 mV, which narrows the array's headroom and raises the code at rest, and
 from 250 to 214 mV. With KVCO alone (commit 4614c67, before the model took the rest ratio) the
 droop rose from 247 to 271 mV, which is within the spread between rest phases.
 
+Event times
+-----------
+
+The model bench and the load step bench both print, for each rest phase, the first change of
+(A, B), the first code move and the droop minimum in ns from the start of the load edge
+(``first_change_PHASE_ns``, ``first_move_PHASE_ns`` and ``minimum_PHASE_ns``). The model takes
+(A, B) as the samplers take it at each REF edge, and the bench takes the sampler outputs. At tt the
+model bench on commit 24a8e5d and ``signoff sim signoff/demi_droop.toml loadstep --corner tt`` on
+commit d0eba93 (the controller of commit 61c2ef4, extracted layout of ddr_vi_pair and ddr_vco_pair)
+gave:
+
+====== ============= ======== ============ ========================
+Phase  Figure        Model    Transistors  Note
+====== ============= ======== ============ ========================
+11 up  first change  65.4 ns  67.5 ns
+11 up  first move    72.7 ns  82.3 ns
+11 up  minimum       182.2 ns 89.6 ns
+11 up  droop         198 mV   187 mV
+10 up  first change  14.5 ns  61.2 ns      not placed on transistors
+10 up  first move    65.4 ns  83.2 ns
+10 up  minimum       160.4 ns 97.9 ns
+10 up  droop         217 mV   199 mV
+====== ============= ======== ============ ========================
+
+On the placed phase the first change agrees within 2 ns and the first move within 10 ns, but the
+transistor loop reaches its minimum 7 ns after the first move, where the model takes another
+110 ns at about the same depth.
+
 Open points
 -----------
 
