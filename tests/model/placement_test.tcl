@@ -39,9 +39,10 @@ foreach {name script expected} {
 }
 
 # Block figures of the slow corner, with taps away from 50 % so that a swapped edge shows
-set block {+vdd=1.62 +f0=94.6e6 +kvco=260e6 +fmin_ratio=0.74 +fmax_ratio=1.17 +duty0=0.46
-           +duty2=0.53 +spacing=0.18 +tau_sense=9.8e-9 +r_unit=2775 +r_unit_low=3578
-           +c_out=224e-12 +iq=210e-6}
+set block {+vdd=1.62 +f0=94.6e6 +kvco=260e6 +fmin_ratio=0.74 +fmax_ratio=1.17 +ratio_low=0.74
+           +v_ratio_low=1.25 +ratio_high=1.17 +v_ratio_high=1.55 +duty0=0.46 +duty2=0.53
+           +spacing=0.18 +tau_sense=9.8e-9 +r_unit=2775 +r_unit_low=3578 +c_out=224e-12
+           +iq=210e-6}
 set work [file join $root build tests model placement]
 file mkdir $work
 set image [looprun::compile $work {}]
@@ -69,5 +70,10 @@ set ok [expr {[catch {looprun::placed_step $work $image $block 8 12} message] ==
 report "phase out of range" [expr {$ok && [string match "*no rest phase*" $message]}] $message
 set ok [expr {[catch {exec vvp -n $image {*}$block +phase=8} message] == 1}]
 report "model refuses a phase out of range" [expr {$ok && [string match "*no rest phase 8*" $message]}] $message
+
+# Expect a ring point below the KVCO points to stop the model
+set ok [expr {[catch {exec vvp -n $image +ratio_high=1.02 {*}$block +t_stop=0.1e-6} message] == 1}]
+report "model refuses ring points out of order" \
+    [expr {$ok && [string match "*ring points out of order at 1.550 V*" $message]}] $message
 
 report_summary
