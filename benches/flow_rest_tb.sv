@@ -11,20 +11,19 @@ module flow_rest_tb;
   localparam int BEAT = 256;
   localparam int TAP = 51;   // 72 degrees of the beat
 
-  logic        clk = 1'b0;
-  logic        pd = 1'b1;
-  logic        a = 1'b0;
-  logic        b = 1'b0;
-  logic [6:0]  preset = 7'd40;
-  logic [6:0]  seg;
-  logic [14:0] fine;
-  logic        dither;
-  logic        drive;
-  int          count = 0;
-  int          changes = 0;
+  logic       clk = 1'b0;
+  logic       pd = 1'b1;
+  logic       a = 1'b0;
+  logic       b = 1'b0;
+  logic [6:0] preset = 7'd40;
+  logic [6:0] seg;
+  logic [3:0] bin;
+  logic       dither;
+  int         count = 0;
+  int         changes = 0;
 
-  ddr_ctrl dut (.clk(clk), .pd(pd), .a(a), .b(b), .preset(preset), .seg(seg), .fine(fine),
-                .dither(dither), .drive(drive));
+  ddr_ctrl dut (.clk(clk), .pd(pd), .a(a), .b(b), .preset(preset), .seg(seg), .bin(bin),
+                .dither(dither));
 
   always #(PERIOD_NS / 2.0) clk = ~clk;
 
@@ -44,7 +43,8 @@ module flow_rest_tb;
     $dumpfile("rest.vcd");
     $dumpvars(0, flow_rest_tb.dut);
     repeat (8 * BEAT) @(posedge clk);
-    $display("rest: %0d changes, code %0d", changes, 16 * $countones(seg) + $countones(fine));
+    $display("rest: %0d changes, code %0d", changes, 16 * (seg[0] + seg[1] + seg[2] + seg[3] + seg[4]
+                                                           + seg[5] + seg[6]) + bin);
     $finish;
   end
 

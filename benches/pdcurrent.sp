@@ -11,14 +11,10 @@ rout_hold vout_source vout 10
 
 * core and the controller as kit cells, held in reset by pd
 xcore vin 0 vout vref pd trim_ref3 trim_ref2 trim_ref1 trim_ref0
-+ trim_out3 trim_out2 trim_out1 trim_out0 ck_ref a b drive
-+ en_s6 en_s5 en_s4 en_s3 en_s2 en_s1 en_s0
-+ en_f14 en_f13 en_f12 en_f11 en_f10 en_f9 en_f8 en_f7 en_f6 en_f5 en_f4 en_f3 en_f2 en_f1 en_f0 en_d
-+ ddr_core
++ trim_out3 trim_out2 trim_out1 trim_out0 ck_ref a b
++ en_s6 en_s5 en_s4 en_s3 en_s2 en_s1 en_s0 en_b3 en_b2 en_b1 en_b0 en_d ddr_core
 xcontrol vin 0 ck_ref a b pd preset6 preset5 preset4 preset3 preset2 preset1 preset0
-+ en_s6 en_s5 en_s4 en_s3 en_s2 en_s1 en_s0
-+ en_f14 en_f13 en_f12 en_f11 en_f10 en_f9 en_f8 en_f7 en_f6 en_f5 en_f4 en_f3 en_f2 en_f1 en_f0 en_d drive
-+ ddr_ctrl_cells
++ en_s6 en_s5 en_s4 en_s3 en_s2 en_s1 en_s0 en_b3 en_b2 en_b1 en_b0 en_d ddr_ctrl_cells
 
 .option klu
 .tran 10n 1u

@@ -25,6 +25,6 @@ set_max_delay -ignore_clock_latency $period -from [get_ports {pd preset[*]}]
 set_false_path -hold -from [get_ports {pd preset[*]}]
 
 # Array drivers
-set_output_delay -clock clk -max 1.0 [get_ports {seg[*] fine[*] dither drive}]
-set_output_delay -clock clk -min 0.0 [get_ports {seg[*] fine[*] dither drive}]
+set_output_delay -clock clk -max 1.0 [get_ports {seg[*] bin[*] dither}]
+set_output_delay -clock clk -min 0.0 [get_ports {seg[*] bin[*] dither}]
 set_load 0.01 [all_outputs]

@@ -16,10 +16,9 @@ module ddr_ctrl #(
   input  logic       a,
   input  logic       b,
   input  logic [6:0] preset,
-  output logic [6:0]  seg,
-  output logic [14:0] fine,
-  output logic        dither,
-  output logic        drive
+  output logic [6:0] seg,
+  output logic [3:0] bin,
+  output logic       dither
 );
 
   localparam int GAP_MAX = 63;
@@ -168,10 +167,6 @@ module ddr_ctrl #(
   end
 
   assign running = wake[1];
-
-  // Hold the array's drivers off until the preset is loaded, since pd alone would let them follow
-  // the enables from before power-down
-  assign drive = wake[1];
 
   // Decode quarter position: 10, 11, 01, 00 -> 0, 1, 2, 3
   assign position = {~a, ~(a ^ b)};
@@ -334,7 +329,7 @@ module ddr_ctrl #(
       proportional_up <= 1'b1;
       fraction <= '0;
       seg <= '0;
-      fine <= '0;
+      bin <= '0;
     end else if (!running) begin
       accumulator <= {preset, 8'h00};
       rising <= 1'b1;
@@ -343,7 +338,7 @@ module ddr_ctrl #(
       proportional_up <= 1'b1;
       fraction <= '0;
       seg <= '0;
-      fine <= '0;
+      bin <= '0;
     end else begin
       accumulator <= accumulator_next;
       if (single) rising <= up;
@@ -352,7 +347,7 @@ module ddr_ctrl #(
       proportional_up <= proportional_up_next;
       fraction <= applied_next[7:0];
       for (int i = 0; i < 7; i++) seg[i] <= code_next >= 7'(16 * (i + 1));
-      for (int i = 0; i < 15; i++) fine[i] <= code_next[3:0] > 4'(i);
+      bin <= code_next[3:0];
     end
   end
 

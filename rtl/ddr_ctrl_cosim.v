@@ -4,7 +4,7 @@
 
 module ddr_ctrl_cosim (
   input  wire [10:0] din,   // pd, clk, a, b, preset[6:0]
-  output wire [23:0] dout   // seg[6:0], fine[14:0], dither, drive
+  output wire [11:0] dout   // seg[6:0], bin[3:0], dither
 );
 
   ddr_ctrl controller (
@@ -13,10 +13,9 @@ module ddr_ctrl_cosim (
     .a(din[8]),
     .b(din[7]),
     .preset(din[6:0]),
-    .seg(dout[23:17]),
-    .fine(dout[16:2]),
-    .dither(dout[1]),
-    .drive(dout[0])
+    .seg(dout[11:5]),
+    .bin(dout[4:1]),
+    .dither(dout[0])
   );
 
 endmodule

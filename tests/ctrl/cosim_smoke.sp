@@ -32,9 +32,7 @@ rpreset1 0 preset1 1k
 rpreset0 high preset0 1k
 
 xdut vin 0 ck a b pd preset6 preset5 preset4 preset3 preset2 preset1 preset0
-+ en_s6 en_s5 en_s4 en_s3 en_s2 en_s1 en_s0
-+ en_f14 en_f13 en_f12 en_f11 en_f10 en_f9 en_f8 en_f7 en_f6 en_f5 en_f4 en_f3 en_f2 en_f1 en_f0 en_d drive
-+ ddr_ctrl
++ en_s6 en_s5 en_s4 en_s3 en_s2 en_s1 en_s0 en_b3 en_b2 en_b1 en_b0 en_d ddr_ctrl
 
 * Enable inputs of the array, estimate
 cload_s6 en_s6 0 20f
@@ -44,28 +42,15 @@ cload_s3 en_s3 0 20f
 cload_s2 en_s2 0 20f
 cload_s1 en_s1 0 20f
 cload_s0 en_s0 0 20f
-cload_f14 en_f14 0 20f
-cload_f13 en_f13 0 20f
-cload_f12 en_f12 0 20f
-cload_f11 en_f11 0 20f
-cload_f10 en_f10 0 20f
-cload_f9 en_f9 0 20f
-cload_f8 en_f8 0 20f
-cload_f7 en_f7 0 20f
-cload_f6 en_f6 0 20f
-cload_f5 en_f5 0 20f
-cload_f4 en_f4 0 20f
-cload_f3 en_f3 0 20f
-cload_f2 en_f2 0 20f
-cload_f1 en_f1 0 20f
-cload_f0 en_f0 0 20f
+cload_b3 en_b3 0 20f
+cload_b2 en_b2 0 20f
+cload_b1 en_b1 0 20f
+cload_b0 en_b0 0 20f
 cload_d en_d 0 20f
-cload_drive drive 0 20f
 
 .control
 set num_threads=1
-save ck en_s6 en_s5 en_s4 en_s3 en_s2 en_s1 en_s0
-+ en_f14 en_f13 en_f12 en_f11 en_f10 en_f9 en_f8 en_f7 en_f6 en_f5 en_f4 en_f3 en_f2 en_f1 en_f0 en_d drive
+save ck en_s6 en_s5 en_s4 en_s3 en_s2 en_s1 en_s0 en_b3 en_b2 en_b1 en_b0 en_d
 tran 10p 300n
 
 * Read the code after edge 40
@@ -76,30 +61,14 @@ meas tran s3 find v(en_s3) at=295n
 meas tran s2 find v(en_s2) at=295n
 meas tran s1 find v(en_s1) at=295n
 meas tran s0 find v(en_s0) at=295n
-meas tran f14 find v(en_f14) at=295n
-meas tran f13 find v(en_f13) at=295n
-meas tran f12 find v(en_f12) at=295n
-meas tran f11 find v(en_f11) at=295n
-meas tran f10 find v(en_f10) at=295n
-meas tran f9 find v(en_f9) at=295n
-meas tran f8 find v(en_f8) at=295n
-meas tran f7 find v(en_f7) at=295n
-meas tran f6 find v(en_f6) at=295n
-meas tran f5 find v(en_f5) at=295n
-meas tran f4 find v(en_f4) at=295n
-meas tran f3 find v(en_f3) at=295n
-meas tran f2 find v(en_f2) at=295n
-meas tran f1 find v(en_f1) at=295n
-meas tran f0 find v(en_f0) at=295n
-meas tran released find v(drive) at=295n
+meas tran b3 find v(en_b3) at=295n
+meas tran b2 find v(en_b2) at=295n
+meas tran b1 find v(en_b1) at=295n
+meas tran b0 find v(en_b0) at=295n
 let half = 0.9
 let segments = (s6 gt half) + (s5 gt half) + (s4 gt half) + (s3 gt half) + (s2 gt half) + (s1 gt half) + (s0 gt half)
-let fines = (f14 gt half) + (f13 gt half) + (f12 gt half) + (f11 gt half) + (f10 gt half) + (f9 gt half) + (f8 gt half)
-+ + (f7 gt half) + (f6 gt half) + (f5 gt half) + (f4 gt half) + (f3 gt half) + (f2 gt half) + (f1 gt half) + (f0 gt half)
-let code = 16 * segments + fines
+let code = 16 * segments + 8 * (b3 gt half) + 4 * (b2 gt half) + 2 * (b1 gt half) + (b0 gt half)
 let thermometer = (s0 ge s1) * (s1 ge s2) * (s2 ge s3) * (s3 ge s4) * (s4 ge s5) * (s5 ge s6)
-+ * (f0 ge f1) * (f1 ge f2) * (f2 ge f3) * (f3 ge f4) * (f4 ge f5) * (f5 ge f6) * (f6 ge f7)
-+ * (f7 ge f8) * (f8 ge f9) * (f9 ge f10) * (f10 ge f11) * (f11 ge f12) * (f12 ge f13) * (f13 ge f14)
 echo "code = $&code"
 
 * Time the first enables, set at edge 3, from clock to enable
@@ -109,7 +78,7 @@ let ck_to_enable_ns = (enable_edge - clock_edge) * 1e9
 echo "ck_to_enable_ns = $&ck_to_enable_ns"
 
 * Preset 37 plus eight soft start quarters
-if code = 45 & thermometer = 1 & released gt half & ck_to_enable_ns > 0.25 & ck_to_enable_ns < 0.35
+if code = 45 & thermometer = 1 & ck_to_enable_ns > 0.25 & ck_to_enable_ns < 0.35
   echo "cosim_smoke = pass"
 else
   echo "cosim_smoke = fail"

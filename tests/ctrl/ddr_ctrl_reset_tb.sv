@@ -11,13 +11,12 @@ module ddr_ctrl_reset_tb;
   logic       b = 1'b0;
   logic [6:0] preset = 7'd37;
   logic [6:0] seg;
-  logic [14:0] fine;
-  logic       drive;
+  logic [3:0] bin;
   logic       dither;
 
   ddr_ctrl dut (
     .clk(clk), .pd(pd), .a(a), .b(b), .preset(preset),
-    .seg(seg), .fine(fine), .dither(dither), .drive(drive)
+    .seg(seg), .bin(bin), .dither(dither)
   );
 
   int unknowns = 0;
@@ -36,16 +35,16 @@ module ddr_ctrl_reset_tb;
   end
 
   task automatic probe(input string where);
-    logic [23:0] enables = {seg, fine, dither, drive};
+    logic [11:0] enables = {seg, bin, dither};
     int bad = 0;
-    for (int i = 0; i < 24; i++) if (enables[i] !== 1'b0 && enables[i] !== 1'b1) bad++;
+    for (int i = 0; i < 12; i++) if (enables[i] !== 1'b0 && enables[i] !== 1'b1) bad++;
     unknowns += bad;
     points++;
-    $display("%s: enables %b %b %b %b, %0d unknown", where, seg, fine, dither, drive, bad);
+    $display("%s: enables %b %b %b, %0d unknown", where, seg, bin, dither, bad);
   endtask
 
   initial begin
-    $display("power-up enables %b %b %b %b", seg, fine, dither, drive);
+    $display("power-up enables %b %b %b", seg, bin, dither);
 
     // Assert pd with no clock
     #5 pd = 1'b1;

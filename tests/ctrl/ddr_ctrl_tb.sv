@@ -14,8 +14,7 @@ module ddr_ctrl_tb;
   logic       b = 1'b0;
   logic [6:0] preset = '0;
   logic [6:0] seg;
-  logic [14:0] fine;
-  logic       drive;
+  logic [3:0] bin;
   logic       dither;
 
   // Override KP with the CTRL_KP macro, or run the first cut's law with CTRL_FIRST_CUT
@@ -27,7 +26,7 @@ module ddr_ctrl_tb;
   ddr_ctrl dut (
 `endif
     .clk(clk), .pd(pd), .a(a), .b(b), .preset(preset),
-    .seg(seg), .fine(fine), .dither(dither), .drive(drive)
+    .seg(seg), .bin(bin), .dither(dither)
   );
 
   int beat_list[7] = '{5, 6, 8, 12, 20, 40, 60};
@@ -273,12 +272,10 @@ module ddr_ctrl_tb;
     end
   endtask
 
-  function automatic logic [21:0] outputs_for(input int code);
-    logic [6:0] segments;
-    logic [14:0] units;
-    for (int i = 0; i < 7; i++) segments[i] = code >= 16 * (i + 1);
-    for (int i = 0; i < 15; i++) units[i] = code % 16 > i;
-    return {segments, units};
+  function automatic logic [10:0] outputs_for(input int code);
+    logic [6:0] thermometer;
+    for (int i = 0; i < 7; i++) thermometer[i] = code >= 16 * (i + 1);
+    return {thermometer, 4'(code % 16)};
   endfunction
 
   // Saturation of the applied code, by end and by which operand is larger
@@ -325,13 +322,13 @@ module ddr_ctrl_tb;
       check(error <= tolerance,
             $sformatf("accumulator %0d, model %0.2f, tolerance %0.2f", value, expected, tolerance));
       if (model_edges >= 3) begin
-        check({seg, fine} == outputs_for(code) && drive && dut.fraction == applied % 256,
+        check({seg, bin} == outputs_for(code) && dut.fraction == applied % 256,
               $sformatf("enables %b %b fraction %0d for applied %0d (accumulator %0d, p %0d %s)",
-                        seg, fine, dut.fraction, applied, value, model_p, model_p_up ? "up" : "down"));
+                        seg, bin, dut.fraction, applied, value, model_p, model_p_up ? "up" : "down"));
         check(dither == model_dither, $sformatf("dither %b, model %b", dither, model_dither));
         classify(value);
       end else begin
-        check({seg, fine, dither} == '0, $sformatf("enables %b %b %b before wake", seg, fine, dither));
+        check({seg, bin, dither} == '0, $sformatf("enables %b %b %b before wake", seg, bin, dither));
       end
       if (trend == 0) check(value == previous, $sformatf("code moved from %0d to %0d in a hold", previous, value));
       if (trend == 1) check(value >= previous, $sformatf("code fell from %0d to %0d", previous, value));
@@ -436,11 +433,11 @@ module ddr_ctrl_tb;
     a = square(phase);
     b = square(phase - 0.2);
     #10;
-    check({seg, fine, dither, drive} == '0, "enables not cleared by pd");
+    check({seg, bin, dither} == '0, "enables not cleared by pd");
     preset = 7'(code);
     #10 pd = 0;
     #10;
-    check({seg, fine, dither, drive} == '0, "enables set after pd release with no clock");
+    check({seg, bin, dither} == '0, "enables set after pd release with no clock");
     previous = code * 256;
     trend = 2;
     comparing = 1;
@@ -684,7 +681,7 @@ module ddr_ctrl_tb;
     comparing = 0;
     #1.3 pd = 1;
     #0.2;
-    check({seg, fine, dither, drive} == '0, "enables not cleared at once by pd");
+    check({seg, bin, dither} == '0, "enables not cleared at once by pd");
     @(negedge clk);
     clock_on = 0;
     #20;
