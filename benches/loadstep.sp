@@ -17,8 +17,7 @@ istep vout 0 pwl(0 0 1u 0 1.5u 7m)
 .control
 save vout xdut.ck_ref xdut.xcore.tap0 xdut.xcore.tap2 xdut.a xdut.b
 + xdut.en_s6 xdut.en_s5 xdut.en_s4 xdut.en_s3 xdut.en_s2 xdut.en_s1 xdut.en_s0
-+ xdut.en_f14 xdut.en_f13 xdut.en_f12 xdut.en_f11 xdut.en_f10 xdut.en_f9 xdut.en_f8
-+ xdut.en_f7 xdut.en_f6 xdut.en_f5 xdut.en_f4 xdut.en_f3 xdut.en_f2 xdut.en_f1 xdut.en_f0
++ xdut.en_b3 xdut.en_b2 xdut.en_b1 xdut.en_b0
 set root = "$ROOT"
 let place_from = 0.4u
 let ramp_earliest = 0.8u
@@ -96,9 +95,8 @@ while index lt count
   foreach bit s6 s5 s4 s3 s2 s1 s0
     let array_code = array_code + 16*(v(xdut.en_$bit) gt level)
   end
-  foreach bit f14 f13 f12 f11 f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0
-    let array_code = array_code + (v(xdut.en_$bit) gt level)
-  end
+  let array_code = array_code + 8*(v(xdut.en_b3) gt level) + 4*(v(xdut.en_b2) gt level)
+  let array_code = array_code + 2*(v(xdut.en_b1) gt level) + (v(xdut.en_b0) gt level)
   source benches/measure/step_events.ctl
   echo "first_change_{$phase_name}_ns = $&first_change_ns"
   echo "first_move_{$phase_name}_ns = $&first_move_ns"

@@ -64,8 +64,8 @@ module ddr_loop_model #(
   real phase_ref = 0.0, phase_out = 0.0, time_s = 0.0;
   logic clk = 1'b0, pd = 1'b0, a = 1'b0, b = 1'b0;
   logic [6:0] seg;
-  logic [14:0] fine;
-  logic dither, drive;
+  logic [3:0] bin;
+  logic dither;
   real units, units_applied = 0.0;
   logic [1:0] beat_state = 2'b00;
   integer code, beat_written = -1, code_written = -1;
@@ -81,7 +81,7 @@ module ddr_loop_model #(
   ddr_ctrl #(.G_MAX(G_MAX), .P_KNEE(P_KNEE), .FALL(FALL), .KP(KP), .P_BY_CODE(P_BY_CODE),
              .P_CAP(P_CAP), .P_SHIFT(P_SHIFT), .CODE_FLOOR(CODE_FLOOR)) control (
     .clk(clk), .pd(pd), .a(a), .b(b), .preset(preset_code[6:0]),
-    .seg(seg), .fine(fine), .dither(dither), .drive(drive)
+    .seg(seg), .bin(bin), .dither(dither)
   );
 
   // Buffered ring tap, high for its duty share from its rising edge
@@ -146,8 +146,8 @@ module ddr_loop_model #(
   endfunction
 
   // Count units on, after the output bridges and gate drivers
-  always @(seg, fine) code = 16 * $countones(seg) + $countones(fine);
-  always @(code, dither, drive) units = drive ? code + dither_share * dither : 0.0;
+  always @(seg, bin) code = 16 * $countones(seg) + bin;
+  always @(code, dither) units = code + dither_share * dither;
   always @(units) units_applied <= #(t_output * 1.0e12) units;
 
   // Read a real plusarg when given

@@ -3,7 +3,7 @@
 
 * Needs ramp_at (the start of the load edge), events_to and level as vectors, and beat_a, beat_b
 * and array_code as vectors on the scale of a transient that saved v(vout). The deck makes beat_a
-* and beat_b from the sampler outputs and array_code from the segment and fine enables, so the
+* and beat_b from the sampler outputs and array_code from the segment and binary group enables, so the
 * dither unit does not count as a move. Times are in ns from ramp_at. A missing vector, or no
 * change of (A, B) or of the code after ramp_at, stops ngspice with exit code 1, so that no
 * figure is printed.

@@ -151,8 +151,9 @@ Before: commit 881703e, the controller with binary groups, at tt and ff. The ss 
 commit stopped at the model's compile after the controller's ports changed, so its block figures
 were run through the same model outside the bench. Ring law: commit 95cb531, the seven-point law
 with the old lag. After: commit 24a8e5d, the seven-point law with the lag from
-``lag_small_tau_ns``. Both run the controller of commit 61c2ef4. Transistor droops are from the
-``.ci/run`` of commit 154c3ec.
+``lag_small_tau_ns``. Both run the controller of commit 61c2ef4, whose step law is that of the
+controller on main, with fine thermometer outputs in place of the binary groups. Transistor droops
+are from the ``.ci/run`` of commit 154c3ec.
 
 ================ ========== ========== ========== ===========================
 Model figure     Before     Ring law   After      Transistors
@@ -180,7 +181,7 @@ Open points
 - The model still hunts by 60 to 80 mV at ff from some released codes, and the transistors hunt
   the same way for about 1 us after their large cycle. Whether the transistors can stay in it is
   not known.
-- With drive gating the array, the transistor loop benches start with VOUT at 0 V, while the
-  model's regulate and light-load runs still start it at VIN.
+- The transistor loop benches start with VOUT near 0 V, while the model's regulate and
+  light-load runs still start it at VIN.
 - The straight segments on either side of the KVCO points are soft by up to 0.04 of f_REF. Two
   more points of ``ccorange`` near 1.30 and 1.50 V would close most of that gap.
