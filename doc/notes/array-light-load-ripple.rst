@@ -9,14 +9,16 @@ kept on main. It stands on the branch ``array-single-units``, to be merged with 
 built as a shift register.
 
 All figures come from ``signoff sim signoff/demi_droop.toml lightload --corner CORNER`` with the
-extracted layout of ddr_vi_pair and ddr_vco_pair and the schematics of the other leaf cells.
+extracted layout of ddr_vi_pair and ddr_vco_pair and the schematics of the other leaf cells. The
+tt and ss run was on commit d0eba93, which has the same array as 36bcc60, and the run with the
+drive input tied to VIN on a scratch copy of commit da72421 (also 31.9 mV unchanged).
 
 ====================================================  ======================  =================
 Array                                                 Ripple at 0.1 mA, ff    Ripple, tt and ss
 ====================================================  ======================  =================
 binary groups, released by pd (commit 881703e)        22.7 mV                 not rerun
 single units, released by drive (commit 36bcc60)      31.9 mV                 11.1 mV worst
-single units, drive input tied to VIN (scratch copy)  37.4 mV                 not run
+single units, drive input tied to VIN                 37.4 mV                 not run
 ====================================================  ======================  =================
 
 At 0.1 mA the code sits at 0 and the load is carried by the dither unit alone, in bursts that the
