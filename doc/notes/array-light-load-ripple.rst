@@ -10,8 +10,8 @@ built as a shift register.
 
 All figures come from ``signoff sim signoff/demi_droop.toml lightload --corner CORNER`` with the
 extracted layout of ddr_vi_pair and ddr_vco_pair and the schematics of the other leaf cells. The
-tt and ss run was on commit d0eba93, which has the same array as 36bcc60, and the run with the
-drive input tied to VIN on a scratch copy of commit da72421 (also 31.9 mV unchanged).
+tt and ss run was on commit d0eba93, which has the same array as 36bcc60. The run with the drive
+input tied to VIN was on a scratch copy of commit da72421, which itself gave 31.9 mV again.
 
 ====================================================  ======================  =================
 Array                                                 Ripple at 0.1 mA, ff    Ripple, tt and ss
