@@ -432,7 +432,10 @@ controller are not built yet, so most of these rows record a miss or a missing c
 Note that the same model rang at 5 mA at ff (420 mV) with the drawn core's figures, where the
 transistors hold 12.6 mV. Its ff lag, a single pole taken from sense_lag_small, overstates the
 phase lag there, so its ff figures are trusted only once its 5 mA ripple matches the
-transistors' at each corner. That comparison is not built yet.
+transistors' at each corner. The model has since taken a ring law of seven measured points and a
+sense tau from the time to 63.2 % of the small steps, and its 5 mA ripple read 4.0, 12.5 and
+21.0 mV at ss, tt and ff against 18.5 mV on transistors at ff, in the runs that the note "Model
+ringing at 5 mA at ff" names.
 
 Two lower findings of the same reading are also fixed in the plan.
 
@@ -459,4 +462,6 @@ Two lower findings of the same reading are also fixed in the plan.
      - Reset test in Icarus (row ctrl_reset_unknowns); ``wake``
      - Does not arise in that run, since its code registers clear on pd and load the preset
        through the two-flop release. ctrl_reset_unknowns is met at 0 and wake at 0.79 us. The
-       driver enable and a check of the array over those 60 to 70 ns are not built.
+       array released by the controller's drive output stands on a branch, not merged, since with
+       the present controller it moved the light-load ripple at ff past its row (note "Light-load
+       ripple with single fine units").

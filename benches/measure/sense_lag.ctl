@@ -7,8 +7,8 @@
 * before the edge and the 50 ns before the next one. lag_small_ns is the worst of the last two
 * steps, which the bench makes small. lag_small_tau_ns is the mean time to 63.2 % of the change
 * over the same two steps, one time constant of a first-order lag. end_ratios and end_vouts keep
-* f_OUT/f_REF and VOUT over the last 50 ns of each step. Edges are counted on the samples first, so no measure runs past the
-* last edge and fails. A stopped ring or a step that never settles stops ngspice with exit code 1.
+* f_OUT/f_REF and VOUT over the last 50 ns of each step. Edges are counted on the samples first,
+* so no measure runs past the last edge and fails. A stopped ring or a step that never settles stops ngspice with exit code 1.
 
 * Count rising edges, rounding away the error of the mean
 let above = v(tap0) gt v(half)
