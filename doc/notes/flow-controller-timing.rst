@@ -159,3 +159,11 @@ the carry count) at -0.6 to -0.9 ns before placement. Each edge's decision holds
 levels of logic, which the two cycles of look-ahead split into two halves of six, and at
 ``ss_n40C_1v60`` a cycle after placement has room for about five. The trials are kept on the
 branch ``ctrl-shift-wip``; the RTL of the product is unchanged by them.
+
+Two flow facts came out of these trials. The flow gives ABC no clock period for this design,
+since its SDC sets the period through a variable that the flow's parse of the SDC does not read,
+so ABC maps for delay without a target, and ``ABC_CLOCK_PERIOD_IN_PS`` of 2500 left the netlist
+unchanged. ABC's area script (``ABC_AREA = 1``) gave -0.14 ns sized before placement on the last
+form against -0.92 ns with the speed script, but -2.1 ns after placement, before the repair
+after clock tree synthesis. A form that closes after routing needs about +1 ns sized before
+placement, so the next one forms the decision over three cycles, or narrows it.
