@@ -6,11 +6,12 @@ module ddr_loop_model #(
   parameter int G_MAX = 64,
   parameter int P_KNEE = 6,
   parameter int FALL = 2,
-  parameter int KP = 4096,
+  parameter int KP = 5120,
   parameter int P_BY_CODE = 1,
   parameter int P_CAP = 4,
   parameter int P_SHIFT = 2,
-  parameter int CODE_FLOOR = 1
+  parameter int CODE_FLOOR = 1,
+  parameter int KP_KNEE = 6
 );
 
   // Block figures at one corner, from the block benches
@@ -79,7 +80,8 @@ module ddr_loop_model #(
   real edges [0:4];
 
   ddr_ctrl #(.G_MAX(G_MAX), .P_KNEE(P_KNEE), .FALL(FALL), .KP(KP), .P_BY_CODE(P_BY_CODE),
-             .P_CAP(P_CAP), .P_SHIFT(P_SHIFT), .CODE_FLOOR(CODE_FLOOR)) control (
+             .P_CAP(P_CAP), .P_SHIFT(P_SHIFT), .CODE_FLOOR(CODE_FLOOR),
+             .KP_KNEE(KP_KNEE)) control (
     .clk(clk), .pd(pd), .a(a), .b(b), .preset(preset_code[6:0]),
     .seg(seg), .bin(bin), .dither(dither)
   );

@@ -4,11 +4,12 @@ module ddr_ctrl #(
   parameter int G_MAX = 64,     // Q0.10 below 1024, a sixteenth of the code per quarter
   parameter int P_KNEE = 6,     // beat period in cycles where g starts to fall
   parameter int FALL = 2,       // g falls as 1/P^FALL beyond the knee, FALL 1 or 2
-  parameter int KP = 4096,      // proportional gain in Q.8 unit-cycles, 16 unit-cycles
+  parameter int KP = 5120,      // proportional gain in Q.8 unit-cycles, 20 unit-cycles
   parameter int P_BY_CODE = 1,  // 1 scales p by min(code, P_CAP) / 2^P_SHIFT
   parameter int P_CAP = 4,      // p falls below a code of 4 units, where one unit is a large share
   parameter int P_SHIFT = 2,
   parameter int CODE_FLOOR = 1, // least code in the step and p products
+  parameter int KP_KNEE = 6,    // beat period beyond which p falls as 1/P^2, 0 for 1/P throughout
   parameter int G_FIRST = 0     // Q0.10 gain of the first change after rest, 0 for no step
 ) (
   input  logic       clk,
@@ -57,6 +58,9 @@ module ddr_ctrl #(
   localparam logic [5:0] LIMIT_DOUBLE = 6'(PERIOD_MAX * 5 / 10);
 
   // Proportional tables by gap, rounded to nearest
+  // Beyond KP_KNEE the term falls as 1/P^2. A term linear in the error down to the deadband makes
+  // the loop oscillate at 5 mA at 1.98 V and -40 C, where a unit carries the most current, while
+  // the droop needs the whole kick at short periods.
   // The decay tables are indexed by the gap register and hold the term for the running gap,
   // which is one more. Their entries are 0 wherever the timeout is set, so p needs no
   // timeout gate.
@@ -75,7 +79,11 @@ module ddr_ctrl #(
       if (10 * count > PERIOD_MAX * tenths) begin
         value = 0;
       end else begin
-        value = (2 * longint'(KP) * tenths + 10 * count) / (20 * count);
+        if (KP_KNEE > 0 && 10 * count > KP_KNEE * tenths)
+          value = (2 * longint'(KP) * KP_KNEE * tenths * tenths + 100 * count * count)
+                  / (200 * count * count);
+        else
+          value = (2 * longint'(KP) * tenths + 10 * count) / (20 * count);
         if (value > (1 << PROPORTIONAL_BITS) - 1) value = (1 << PROPORTIONAL_BITS) - 1;
       end
       table_bits[gap*PROPORTIONAL_BITS +: PROPORTIONAL_BITS] = PROPORTIONAL_BITS'(value);

@@ -19,7 +19,7 @@ module ddr_ctrl_tb;
 
   // Override KP with the CTRL_KP macro, or run the first cut's law with CTRL_FIRST_CUT
 `ifdef CTRL_FIRST_CUT
-  ddr_ctrl #(.G_MAX(64), .KP(2048), .P_BY_CODE(0), .CODE_FLOOR(4)) dut (
+  ddr_ctrl #(.G_MAX(64), .KP(2048), .P_BY_CODE(0), .CODE_FLOOR(4), .KP_KNEE(0)) dut (
 `elsif CTRL_KP
   ddr_ctrl #(.KP(`CTRL_KP)) dut (
 `else
@@ -78,9 +78,13 @@ module ddr_ctrl_tb;
 
   // Proportional term in LSB for a quarter held count cycles
   function automatic int proportional(input int tenths, input int count);
-    real value;
-    if (count / (tenths / 10.0) > 64.0) return 0;
-    value = $floor(dut.KP * tenths / (10.0 * count) + 0.5);
+    real value, period;
+    period = count / (tenths / 10.0);
+    if (period > 64.0) return 0;
+    if (dut.KP_KNEE > 0 && period > dut.KP_KNEE)
+      value = $floor(dut.KP * dut.KP_KNEE / (period * period) + 0.5);
+    else
+      value = $floor(dut.KP / period + 0.5);
     return value > 32767.0 ? 32767 : int'(value);
   endfunction
 
@@ -468,9 +472,11 @@ module ddr_ctrl_tb;
              total / 256.0, first_p);
   endtask
 
-  // Expect p kicks only with KP set
-  task automatic expect_kicks(input string name, input int count);
-    check(dut.KP == 0 ? count == 0 : count > 0, $sformatf("%0d p kicks in %s", count, name));
+  // Expect p kicks only where the law gives p at that beat period in either quarter
+  task automatic expect_kicks(input string name, input int count, input int beat);
+    logic kicked;
+    kicked = proportional(2, (2 * beat + 5) / 10) > 0 || proportional(3, (3 * beat + 5) / 10) > 0;
+    check(kicked ? count > 0 : count == 0, $sformatf("%0d p kicks in %s", count, name));
   endtask
 
   initial begin
@@ -478,8 +484,8 @@ module ddr_ctrl_tb;
     logic [1:0] seen;
 
     $timeformat(-9, 1, " ns", 0);
-    $display("controller bench, G_MAX %0d, P_KNEE %0d, KP %0d, p by code %0d (cap %0d, shift %0d), floor %0d",
-             dut.G_MAX, dut.P_KNEE, dut.KP, dut.P_BY_CODE, dut.P_CAP, dut.P_SHIFT, dut.CODE_FLOOR);
+    $display("controller bench, G_MAX %0d, P_KNEE %0d, KP %0d, KP_KNEE %0d, p by code %0d (cap %0d, shift %0d), floor %0d",
+             dut.G_MAX, dut.P_KNEE, dut.KP, dut.KP_KNEE, dut.P_BY_CODE, dut.P_CAP, dut.P_SHIFT, dut.CODE_FLOOR);
 
     // Wake and soft start
     wake(40, 0.1);
@@ -515,7 +521,7 @@ module ddr_ctrl_tb;
     changes = quarters_seen;
     drift("loaded_wake_step", -8, 40, 1);
     changes = quarters_seen - changes;
-    expect_kicks("loaded_wake_step", kicks_up - count_before);
+    expect_kicks("loaded_wake_step", kicks_up - count_before, 8);
     check(dut.accumulator - start_code > 256 * changes,
           $sformatf("load step after a loaded wake gave %0.3f units for %0d quarters",
                     (dut.accumulator - start_code) / LSB, changes));
@@ -524,10 +530,10 @@ module ddr_ctrl_tb;
     foreach (beat_list[i]) begin
       count_before = kicks_down;
       drift($sformatf("law_down_%0d", beat_list[i]), beat_list[i], 2 * beat_list[i], -1);
-      expect_kicks($sformatf("law_down_%0d", beat_list[i]), kicks_down - count_before);
+      expect_kicks($sformatf("law_down_%0d", beat_list[i]), kicks_down - count_before, beat_list[i]);
       count_before = kicks_up;
       drift($sformatf("law_up_%0d", beat_list[i]), -beat_list[i], 2 * beat_list[i], 1);
-      expect_kicks($sformatf("law_up_%0d", beat_list[i]), kicks_up - count_before);
+      expect_kicks($sformatf("law_up_%0d", beat_list[i]), kicks_up - count_before, beat_list[i]);
     end
 
     // Decay of p while the gap grows
@@ -548,9 +554,12 @@ module ddr_ctrl_tb;
         last_p = dut.proportional;
       end
       #1;
+      // The last gaps before the timeout are 12 cycles narrow and 19 wide
       if (dut.KP > 0) begin
         check(first_p > 0 && falls > 1, $sformatf("p %0d fell %0d times", first_p, falls));
-        check(last_p == 0 && cleared_by_timeout > count_before, "p not cleared by the timeout");
+        check(last_p == 0, "p not cleared at the timeout");
+        if (proportional(2, 12) > 0 && proportional(3, 19) > 0)
+          check(cleared_by_timeout > count_before, "p not cleared by the timeout");
       end
       $display("case decay: p %0d fell %0d times to %0d", first_p, falls, last_p);
     end
