@@ -64,19 +64,23 @@ module ddr_ctrl #(
   // The decay tables are indexed by the gap register and hold the term for the running gap,
   // which is one more. Their entries are 0 wherever the timeout is set, so p needs no
   // timeout gate.
+  // After a change of both bits the term decays at the width of that change, and is cleared at
+  // the narrow state's timeout. Decayed at the width of the state entered, it fell to a quarter of
+  // the kick or less in the idle cycle that a droop's sampled beat puts between two such changes.
   localparam int PROPORTIONAL_MAX = (KP * 5 + 5) / 10;
   localparam int PROPORTIONAL_BITS = PROPORTIONAL_MAX > 32767 ? 15
                                    : PROPORTIONAL_MAX < 2 ? 1 : $clog2(PROPORTIONAL_MAX + 1);
 
   function automatic logic [64*PROPORTIONAL_BITS-1:0] proportional_table(input int tenths,
-                                                                           input int shift);
+                                                                           input int shift,
+                                                                           input int limit_tenths);
     logic [64*PROPORTIONAL_BITS-1:0] table_bits;
     int count;
     longint value;
     table_bits = '0;
     for (int gap = 0; gap < 64; gap++) begin
       count = gap + shift < 1 ? 1 : gap + shift;
-      if (10 * count > PERIOD_MAX * tenths) begin
+      if (10 * count > PERIOD_MAX * limit_tenths) begin
         value = 0;
       end else begin
         if (KP_KNEE > 0 && 10 * count > KP_KNEE * tenths)
@@ -91,11 +95,12 @@ module ddr_ctrl #(
     return table_bits;
   endfunction
 
-  localparam logic [64*PROPORTIONAL_BITS-1:0] FRESH_NARROW = proportional_table(2, 0);
-  localparam logic [64*PROPORTIONAL_BITS-1:0] FRESH_WIDE = proportional_table(3, 0);
-  localparam logic [64*PROPORTIONAL_BITS-1:0] FRESH_DOUBLE = proportional_table(5, 0);
-  localparam logic [64*PROPORTIONAL_BITS-1:0] DECAY_NARROW = proportional_table(2, 1);
-  localparam logic [64*PROPORTIONAL_BITS-1:0] DECAY_WIDE = proportional_table(3, 1);
+  localparam logic [64*PROPORTIONAL_BITS-1:0] FRESH_NARROW = proportional_table(2, 0, 2);
+  localparam logic [64*PROPORTIONAL_BITS-1:0] FRESH_WIDE = proportional_table(3, 0, 3);
+  localparam logic [64*PROPORTIONAL_BITS-1:0] FRESH_DOUBLE = proportional_table(5, 0, 5);
+  localparam logic [64*PROPORTIONAL_BITS-1:0] DECAY_NARROW = proportional_table(2, 1, 2);
+  localparam logic [64*PROPORTIONAL_BITS-1:0] DECAY_WIDE = proportional_table(3, 1, 3);
+  localparam logic [64*PROPORTIONAL_BITS-1:0] DECAY_DOUBLE = proportional_table(5, 1, 2);
 
   // p scaled by the code grows by up to 7 - P_SHIFT bits
   localparam int SCALED_BITS = P_BY_CODE == 0 ? PROPORTIONAL_BITS
@@ -119,6 +124,7 @@ module ddr_ctrl #(
   logic [1:0]  wake;
   logic        running;
   logic [1:0]  last_state;
+  logic        doubled;
   logic [5:0]  gap;
   logic        timeout;
   logic        rising;
@@ -249,7 +255,8 @@ module ddr_ctrl #(
   assign gap_held = gap == 6'(GAP_MAX) ? gap : gap + 6'd1;
   assign held_single = narrow ? FRESH_NARROW[gap_held*PROPORTIONAL_BITS +: PROPORTIONAL_BITS]
                      : FRESH_WIDE[gap_held*PROPORTIONAL_BITS +: PROPORTIONAL_BITS];
-  assign held_decay = narrow ? DECAY_NARROW[gap_held*PROPORTIONAL_BITS +: PROPORTIONAL_BITS]
+  assign held_decay = doubled ? DECAY_DOUBLE[gap_held*PROPORTIONAL_BITS +: PROPORTIONAL_BITS]
+                    : narrow ? DECAY_NARROW[gap_held*PROPORTIONAL_BITS +: PROPORTIONAL_BITS]
                     : DECAY_WIDE[gap_held*PROPORTIONAL_BITS +: PROPORTIONAL_BITS];
 
   // Latch p at a step, then let it decay
@@ -290,10 +297,12 @@ module ddr_ctrl #(
   always_ff @(posedge clk or posedge pd) begin
     if (pd) begin
       last_state <= 2'b00;
+      doubled <= 1'b0;
       gap <= 6'd0;
       timeout <= 1'b0;
     end else begin
       last_state <= {a, b};
+      if (change) doubled <= double;
       gap <= gap_next;
       timeout <= timeout_next;
     end
@@ -321,6 +330,7 @@ module ddr_ctrl #(
       fresh_ahead_double <= change ? scaled(FRESH_DOUBLE[1*PROPORTIONAL_BITS +: PROPORTIONAL_BITS], multiplicand)
                           : scaled(FRESH_DOUBLE[gap_held*PROPORTIONAL_BITS +: PROPORTIONAL_BITS], multiplicand);
       decay_ahead <= !change ? scaled(held_decay, multiplicand)
+                   : double ? scaled(DECAY_DOUBLE[1*PROPORTIONAL_BITS +: PROPORTIONAL_BITS], multiplicand)
                    : a ^ b ? scaled(DECAY_NARROW[1*PROPORTIONAL_BITS +: PROPORTIONAL_BITS], multiplicand)
                    : scaled(DECAY_WIDE[1*PROPORTIONAL_BITS +: PROPORTIONAL_BITS], multiplicand);
       first_ahead <= product_first[16:2];

@@ -88,6 +88,13 @@ module ddr_ctrl_tb;
     return value > 32767.0 ? 32767 : int'(value);
   endfunction
 
+  // p while a state holds, at the width of the last change when it was of both bits
+  function automatic int decayed(input int index, input int count, input bit doubled);
+    if (!doubled) return proportional(tenths_of(index), count);
+    if (count / 0.2 > 64.0) return 0;
+    return proportional(5, count);
+  endfunction
+
   function automatic real law(input real period);
     real ratio;
     if (period > 64.0) return 0.0;
@@ -123,6 +130,7 @@ module ddr_ctrl_tb;
   int         doubles;
   int         model_p;
   bit         model_p_up;
+  bit         model_doubled;
   int         model_residue;
   bit         model_dither;
   int         kicks_up;
@@ -146,6 +154,7 @@ module ddr_ctrl_tb;
       model_soft = 1;
       model_p = 0;
       model_p_up = 1;
+      model_doubled = 0;
       model_residue = 0;
       model_dither = 0;
       model_scale = dut.CODE_FLOOR;
@@ -222,6 +231,7 @@ module ddr_ctrl_tb;
       if (turn != 0) begin
         model_gap = 1;
         model_timeout = 0;
+        model_doubled = turn == 2;
       end else begin
         model_gap++;
         if (model_gap > 64.0 * share(present_index)) model_timeout = 1;
@@ -237,8 +247,8 @@ module ddr_ctrl_tb;
         if (valid && model_p > 0 && !direction) kicks_down++;
         if (turned && held > 0) cleared_by_reversal++;
       end else begin
-        if (scaled(proportional(tenths_of(present_index), model_gap), scale) < model_p)
-          model_p = scaled(proportional(tenths_of(present_index), model_gap), scale);
+        if (scaled(decayed(present_index, model_gap, model_doubled), scale) < model_p)
+          model_p = scaled(decayed(present_index, model_gap, model_doubled), scale);
         if (model_timeout) model_p = 0;
         if (model_timeout && held > 0) cleared_by_timeout++;
       end
