@@ -76,6 +76,46 @@ proc loopfig::droop {wave edge before_from until} {
     return [dict create droop_v [expr {$before - $lowest}] at $when]
 }
 
+# Time from the edge until VOUT last enters a band about its final mean
+# The entry into the band is interpolated between points. A run that ends outside the band gives
+# the time to its last point.
+proc loopfig::settle {wave edge band_share final_from final_to} {
+    set final [mean $wave $final_from $final_to]
+    set band [expr {$band_share * $final}]
+    set entered {}
+    set last {}
+    set after 0
+    foreach {time value} $wave {
+        if {$time >= $edge} {
+            incr after
+            if {abs($value - $final) > $band} {
+                set entered {}
+            } elseif {$entered eq {}} {
+                set entered $time
+                if {$last ne {}} {
+                    lassign $last before_time before_value
+                    if {abs($before_value - $final) <= $band} {
+                        set entered $before_time
+                    } else {
+                        set level [expr {$before_value > $final ? $final + $band : $final - $band}]
+                        set entered [expr {$before_time + ($time - $before_time)
+                                           * ($level - $before_value) / ($value - $before_value)}]
+                    }
+                }
+                set entered [expr {max($entered, $edge)}]
+            }
+        }
+        set last [list $time $value]
+    }
+    if {$after == 0} {
+        error "no point after the edge at $edge s"
+    }
+    if {$entered eq {}} {
+        set entered [lindex $last 0]
+    }
+    return [expr {$entered - $edge}]
+}
+
 # Largest of named figures, as a pair of name and value
 proc loopfig::worst {figures} {
     if {[dict size $figures] == 0} {

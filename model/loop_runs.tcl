@@ -35,12 +35,10 @@ proc looprun::run {work image name arguments} {
     return [loopfig::read $wave.vout.spice]
 }
 
-# Rest phases and preset code that the load step bench takes at a supply level
-# The bench picks them in its control section by the supply thresholds, so each is read with
-# its condition and a deck that no longer reads that way fails.
-proc looprun::loadstep_settings {path vdd} {
+# Text of a bench and its preset code by supply: the two thresholds and the three codes
+proc looprun::presets {path} {
     if {![file readable $path]} {
-        error "$path: load step bench missing"
+        error "$path: bench missing"
     }
     set handle [open $path]
     set text [::read $handle]
@@ -50,6 +48,26 @@ proc looprun::loadstep_settings {path vdd} {
             $text -> low low_preset high high_preset middle_preset]} {
         error "$path: no preset_code by supply"
     }
+    return [list $text $low $low_preset $high $high_preset $middle_preset]
+}
+
+# Preset code that a bench takes at a supply level
+proc looprun::preset_by_supply {path vdd} {
+    lassign [presets $path] text low low_preset high high_preset middle_preset
+    if {$vdd < $low} {
+        return $low_preset
+    } elseif {$vdd > $high} {
+        return $high_preset
+    }
+    return $middle_preset
+}
+
+# Rest phases and preset code that the load step bench takes at a supply level
+# The bench picks them in its control section by the supply thresholds, so each is read with
+# its condition and a deck that no longer reads that way fails.
+proc looprun::loadstep_settings {path vdd} {
+    lassign [presets $path] text low low_preset high high_preset middle_preset
+    set number {[0-9]+(?:\.[0-9]+)?}
     set pattern "if supply_level lt ($number)\\s+compose phases values (\\d) (\\d)\\s+else\\s+if supply_level gt ($number)\\s+compose phases values (\\d) (\\d)\\s+else\\s+compose phases values (\\d) (\\d)"
     if {![regexp $pattern $text -> phase_low low_first low_second phase_high high_first high_second \
             middle_first middle_second]} {
@@ -123,4 +141,13 @@ proc looprun::regulate {work image block} {
 # Release from 8 to 0.1 mA in 0.5 us at 1 us
 proc looprun::light_load {work image block} {
     return [steady $work $image $block lightload {+i_start=8e-3 +i_end=0.1e-3}]
+}
+
+# Release from 8 to 1 mA in 0.5 us at 1 us, from the release bench's 8 mA preset, settling to 2 %
+proc looprun::release {work image block vdd} {
+    variable root
+    set preset [preset_by_supply [file join $root benches release.sp] $vdd]
+    set wave [run $work $image release [concat $block +i_start=8e-3 +i_end=1e-3 +preset=$preset \
+                                            +vout_start=1.40 +t_ramp_start=20e-9 +t_ramp_end=70e-9]]
+    return [loopfig::settle $wave 1e-6 0.02 5e-6 6e-6]
 }

@@ -3,9 +3,10 @@
 source [file join [file dirname [info script]] loop_runs.tcl]
 
 # Block figures per corner, copied from the model bench's printout
-# Each set comes from signoff sim signoff/demi_droop.toml model --corner X on the schematics:
-# wide_clamp at commit 9ff8e4e, narrow_clamp after the clamp moved to 0.7 and 1.3 of the rest
-# current (commit 5f5bd28).
+# wide_clamp and narrow_clamp come from signoff sim signoff/demi_droop.toml model --corner X on the
+# schematics, wide_clamp at commit 9ff8e4e, narrow_clamp after the clamp moved to 0.7 and 1.3 of
+# the rest current (commit 5f5bd28). drawn_core comes from the same bench on commit 54a56ee with
+# the extracted ddr_vi_pair and ddr_vco_pair, the cold_high sets with --at vdd=1.98 --at temp=-40.
 set block_sets {
     wide_clamp {
         tt {vdd 1.80 f0 160.806e6 kvco 383.875e6 fmin_ratio 0.615878 fmax_ratio 1.34286
@@ -23,10 +24,37 @@ set block_sets {
         ff {vdd 1.98 f0 192.191e6 kvco 435.300e6 fmin_ratio 0.681558 fmax_ratio 1.22989
             tau_sense 5.912e-9 r_unit 1990.47 iq 375.263e-6}
     }
+    drawn_core {
+        tt {vdd 1.80 f0 137.634e6 rest_ratio 1.0052 kvco 313.625e6 fmin_ratio 0.731093
+            fmax_ratio 1.18168 ratio_low 0.749415 v_ratio_low 1.25 ratio_high 1.17602
+            v_ratio_high 1.54994 duty0 0.492654 duty2 0.505652 spacing 0.172324
+            tau_sense 10.32e-9 r_unit 2286.98 r_unit_low 2681.53 c_out 199.985e-12 iq 317.087e-6}
+        ss {vdd 1.62 f0 94.6065e6 rest_ratio 1.01608 kvco 259.815e6 fmin_ratio 0.739504
+            fmax_ratio 1.17363 ratio_low 0.742459 v_ratio_low 1.25 ratio_high 1.17302
+            v_ratio_high 1.54994 duty0 0.494954 duty2 0.491907 spacing 0.181578
+            tau_sense 11.0394e-9 r_unit 2775.33 r_unit_low 3577.95 c_out 224.391e-12 iq 209.48e-6}
+        ff {vdd 1.98 f0 157.789e6 rest_ratio 1.00079 kvco 353.3e6 fmin_ratio 0.692895
+            fmax_ratio 1.22251 ratio_low 0.769243 v_ratio_low 1.24999 ratio_high 1.20422
+            v_ratio_high 1.54993 duty0 0.494085 duty2 0.520206 spacing 0.17643
+            tau_sense 13.6486e-9 r_unit 1990.47 r_unit_low 2229.98 c_out 176.867e-12 iq 439.084e-6}
+        tt_cold_high {vdd 1.98 f0 131.867e6 rest_ratio 1.01957 kvco 350.225e6 fmin_ratio 0.716473
+            fmax_ratio 1.21624 ratio_low 0.722539 v_ratio_low 1.25 ratio_high 1.19172
+            v_ratio_high 1.54994 duty0 0.498268 duty2 0.504279 spacing 0.178948
+            tau_sense 11.7612e-9 r_unit 2174.84 r_unit_low 2562.35 c_out 199.985e-12 iq 328.411e-6}
+        ss_cold_high {vdd 1.98 f0 106.488e6 rest_ratio 1.01837 kvco 308.375e6 fmin_ratio 0.720959
+            fmax_ratio 1.21765 ratio_low 0.728088 v_ratio_low 1.25 ratio_high 1.1885
+            v_ratio_high 1.54994 duty0 0.496884 duty2 0.498871 spacing 0.174987
+            tau_sense 11.1967e-9 r_unit 2408.14 r_unit_low 2880.02 c_out 224.391e-12 iq 270.951e-6}
+        ff_cold_high {vdd 1.98 f0 161.914e6 rest_ratio 1.01706 kvco 417.9e6 fmin_ratio 0.710328
+            fmax_ratio 1.21943 ratio_low 0.712165 v_ratio_low 1.24999 ratio_high 1.19571
+            v_ratio_high 1.54993 duty0 0.496476 duty2 0.507628 spacing 0.18216
+            tau_sense 9.69734e-9 r_unit 1955.6 r_unit_low 2259.59 c_out 176.867e-12 iq 401.297e-6}
+    }
 }
 
 # Trials: controller parameters, then block changes as factors (kvco, tau_sense) or values
-set trial_list {
+# The schematic core's trials start from the first cut's controller.
+set schematic_trials {
     base          {}                                       {}
     dither_half   {}                                       {dither_share 0.5}
     dither_quarter {}                                      {dither_share 0.25}
@@ -68,12 +96,32 @@ set trial_list {
     cap_4_kp_24   {P_BY_CODE 1 P_CAP 4 P_SHIFT 2 KP 6144 CODE_FLOOR 1} {}
 }
 
-# Every trial starts from the first cut's controller
-set first_cut {G_MAX 64 P_KNEE 6 FALL 2 KP 2048 P_BY_CODE 0 P_CAP 127 P_SHIFT 3 CODE_FLOOR 4}
-set trials [dict create]
-foreach {name parameters adjust} $trial_list {
-    dict set trials $name [list $parameters $adjust]
+# The drawn core's trials start from the controller of commit 54a56ee, whose p is linear in the
+# error down to the deadband.
+set drawn_trials {
+    base          {}                                       {}
+    kp_8          {KP 2048}                                {}
+    cap_8         {P_CAP 8 P_SHIFT 3}                      {}
+    cap_16        {P_CAP 16 P_SHIFT 4}                     {}
+    cap_32        {P_CAP 32 P_SHIFT 5}                     {}
+    knee_3        {KP_KNEE 3}                              {}
+    knee_6        {KP_KNEE 6}                              {}
+    knee_8        {KP_KNEE 8}                              {}
+    knee_10       {KP_KNEE 10}                             {}
+    knee_4_kp_24  {KP_KNEE 4 KP 6144}                      {}
+    knee_6_kp_20  {KP_KNEE 6 KP 5120}                      {}
+    knee_6_kp_24  {KP_KNEE 6 KP 6144}                      {}
+    knee_6_kp_32  {KP_KNEE 6 KP 8192}                      {}
+    base_lag_2    {}                                       {tau_sense 2.0}
+    knee_6_lag_2  {KP_KNEE 6}                              {tau_sense 2.0}
+    knee_6_kp_20_lag_2 {KP_KNEE 6 KP 5120}                 {tau_sense 2.0}
 }
+
+# Starting controller and trial list of each block set
+set first_cut {G_MAX 64 P_KNEE 6 FALL 2 KP 2048 P_BY_CODE 0 P_CAP 127 P_SHIFT 3 CODE_FLOOR 4 KP_KNEE 0}
+set starts [dict create wide_clamp $first_cut narrow_clamp $first_cut drawn_core {KP 4096 KP_KNEE 0}]
+set trial_lists [dict create wide_clamp $schematic_trials narrow_clamp $schematic_trials \
+                     drawn_core $drawn_trials]
 
 # Block arguments of one corner with a trial's changes
 proc block_arguments {figures adjust} {
@@ -88,14 +136,16 @@ proc block_arguments {figures adjust} {
         }
     }
 
-    # Keep the ring law of the block sets linear up to the clamps
-    # The sets predate the ring points that senselag measures, so each clamp becomes a point
+    # Keep the ring law of the schematic sets linear up to the clamps
+    # Those sets predate the ring points that senselag measures, so each clamp becomes a point
     # where the line through the rest ratio meets it.
-    set rest [expr {[dict exists $figures rest_ratio] ? [dict get $figures rest_ratio] : 1.0}]
-    set slope [expr {[dict get $figures kvco] / [dict get $figures f0]}]
-    foreach {side clamp} {low fmin_ratio high fmax_ratio} {
-        dict set figures ratio_$side [dict get $figures $clamp]
-        dict set figures v_ratio_$side [expr {1.40 + ([dict get $figures $clamp] - $rest) / $slope}]
+    if {![dict exists $figures ratio_low]} {
+        set rest [expr {[dict exists $figures rest_ratio] ? [dict get $figures rest_ratio] : 1.0}]
+        set slope [expr {[dict get $figures kvco] / [dict get $figures f0]}]
+        foreach {side clamp} {low fmin_ratio high fmax_ratio} {
+            dict set figures ratio_$side [dict get $figures $clamp]
+            dict set figures v_ratio_$side [expr {1.40 + ([dict get $figures $clamp] - $rest) / $slope}]
+        }
     }
     set arguments {}
     dict for {name value} $figures {
@@ -115,21 +165,22 @@ proc worst_corner {results key} {
 }
 
 proc run_trial {blocks name changes adjust} {
-    global block_sets first_cut
+    global block_sets starts
     set corners [dict get $block_sets $blocks]
-    set parameters [dict merge $first_cut $changes]
+    set parameters [dict merge [dict get $starts $blocks] $changes]
     set work [file normalize [file join build model_trials $blocks $name]]
     file delete -force $work
     file mkdir $work
     set image [looprun::compile $work $parameters]
     set results [dict create]
-    foreach corner {ss tt ff} {
+    dict for {corner figures} $corners {
         puts "trials: $name at $corner"
-        set block [block_arguments [dict get $corners $corner] $adjust]
+        set vdd [dict get $figures vdd]
+        set block [block_arguments $figures $adjust]
         set result [dict create]
         if {[catch {
             set preset [dict get [looprun::loadstep_settings [file join $looprun::root benches loadstep.sp] \
-                                      [dict get [dict get $corners $corner] vdd]] preset]
+                                      $vdd] preset]
             set droops [dict create]
             foreach phase {0 1 2 3 4 5 6 7} {
                 set step [looprun::placed_step $work $image $block $phase $preset]
@@ -145,12 +196,16 @@ proc run_trial {blocks name changes adjust} {
         dict set result ripple_5ma [dict get $regulation ripple_v]
         dict set result ripple_light [dict get $light ripple_v]
         dict set result mean_light [dict get $light mean_v]
+        if {$blocks eq "drawn_core"} {
+            dict set result release_settle_us [expr {[looprun::release $work $image $block $vdd] * 1e6}]
+        }
         dict set results $corner $result
     }
 
+    # One row of droops and worst ripples, then each corner in full
     set row [list $name $changes $adjust]
-    foreach corner {ss tt ff} {
-        lappend row [dict get $results $corner droop]
+    dict for {corner result} $results {
+        lappend row [dict get $result droop]
     }
     lappend row [worst_corner $results ripple_5ma] [worst_corner $results ripple_light]
     set handle [open [file join $work result.txt] w]
@@ -160,6 +215,9 @@ proc run_trial {blocks name changes adjust} {
     }
     close $handle
     puts "trial ($blocks): [join $row { | }]"
+    dict for {corner result} $results {
+        puts "trial ($blocks): $name at $corner: $result"
+    }
 }
 
 # Run the trials named on the command line, or all of them, on the block set in MODEL_BLOCKS
@@ -171,10 +229,14 @@ if {![dict exists $block_sets $blocks]} {
     puts stderr "trials: no block set $blocks"
     exit 1
 }
+set trials [dict create]
+foreach {name parameters adjust} [dict get $trial_lists $blocks] {
+    dict set trials $name [list $parameters $adjust]
+}
 set names [expr {$argc > 0 ? $argv : [dict keys $trials]}]
 foreach name $names {
     if {![dict exists $trials $name]} {
-        puts stderr "trials: no trial $name"
+        puts stderr "trials: no trial $name for $blocks"
         exit 1
     }
 }

@@ -24,6 +24,14 @@ report ripple [near $ripple 0.02] $ripple
 set mean [loopfig::mean $wave 4e-6 6e-6]
 report mean [expr {abs($mean - 1.40) < 1e-3}] $mean
 
+# Settle into 2 % after the edge, from inside the band at a later edge, and never into 0.5 %
+set settle [loopfig::settle $wave 1e-6 0.02 5e-6 6e-6]
+report settle [expr {abs($settle - 0.45332e-6) < 1e-10}] $settle
+set settle [loopfig::settle $wave 3.5e-6 0.02 5e-6 6e-6]
+report "settle inside" [expr {$settle == 0.0}] $settle
+set settle [loopfig::settle $wave 1e-6 0.005 5e-6 6e-6]
+report "settle never" [expr {abs($settle - 5e-6) < 1e-12}] $settle
+
 # Pick the worst in both orders
 set first [loopfig::worst {0.100 0.131 0.550 0.148}]
 set second [loopfig::worst {0.550 0.148 0.100 0.131}]
@@ -50,6 +58,8 @@ foreach {name script expected} {
     backwards {loopfig::read [case_path backwards]}             "does not rise"
     empty    {loopfig::read [case_path empty]}                  "fewer than two points"
     window   {loopfig::peak_to_peak $wave 7e-6 8e-6}            "no point between"
+    late_edge {loopfig::settle $wave 7e-6 0.02 5e-6 6e-6}       "no point after the edge"
+    no_final {loopfig::settle $wave 1e-6 0.02 7e-6 8e-6}        "no point between"
     no_phase {loopfig::worst {}}                                "no figures"
     text     {loopfig::worst {0.1 0.12 0.2 abc}}                "not a number"
     held     {loopfig::first_change [loopfig::read [case_file beat_held]] 1e-6} "no change after"

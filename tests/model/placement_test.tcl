@@ -24,6 +24,10 @@ foreach {vdd phases preset} {1.62 {5 7} 21 1.98 {6 1} 7 1.80 {4 3} 9} {
     report "settings at $vdd V" [expr {[dict get $settings phases] eq $phases
                                        && [dict get $settings preset] == $preset}] $settings
 }
+foreach {vdd preset} {1.62 21 1.98 7 1.80 9} {
+    set code [looprun::preset_by_supply [case_path loadstep_settings_good.sp] $vdd]
+    report "preset at $vdd V" [expr {$code == $preset}] $code
+}
 set settings [looprun::loadstep_settings [file join $root benches loadstep.sp] 1.62]
 report "bench settings" [expr {[llength [dict get $settings phases]] == 2}] $settings
 
@@ -32,6 +36,7 @@ foreach {name script expected} {
     "split"       {looprun::loadstep_settings [case_path loadstep_settings_split.sp] 1.80}     "different levels"
     "no preset"   {looprun::loadstep_settings [case_path loadstep_settings_no_preset.sp] 1.80} "no preset_code"
     "no bench"    {looprun::loadstep_settings [case_path loadstep_absent.sp] 1.80}             "bench missing"
+    "one preset"  {looprun::preset_by_supply [case_path loadstep_settings_no_preset.sp] 1.80}  "no preset_code"
     "bad phase"   {looprun::phase_name 8}                                                      "no rest phase"
 } {
     set ok [expr {[catch $script message] == 1}]
