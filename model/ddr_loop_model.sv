@@ -11,7 +11,8 @@ module ddr_loop_model #(
   parameter int P_CAP = 4,
   parameter int P_SHIFT = 2,
   parameter int CODE_FLOOR = 1,
-  parameter int KP_KNEE = 6
+  parameter int KP_KNEE = 6,
+  parameter int DOUBLE_DECAY = 1
 );
 
   // Block figures at one corner, from the block benches
@@ -81,7 +82,7 @@ module ddr_loop_model #(
 
   ddr_ctrl #(.G_MAX(G_MAX), .P_KNEE(P_KNEE), .FALL(FALL), .KP(KP), .P_BY_CODE(P_BY_CODE),
              .P_CAP(P_CAP), .P_SHIFT(P_SHIFT), .CODE_FLOOR(CODE_FLOOR),
-             .KP_KNEE(KP_KNEE)) control (
+             .KP_KNEE(KP_KNEE), .DOUBLE_DECAY(DOUBLE_DECAY)) control (
     .clk(clk), .pd(pd), .a(a), .b(b), .preset(preset_code[6:0]),
     .seg(seg), .bin(bin), .dither(dither)
   );

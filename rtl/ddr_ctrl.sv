@@ -10,6 +10,7 @@ module ddr_ctrl #(
   parameter int P_SHIFT = 2,
   parameter int CODE_FLOOR = 1, // least code in the step and p products
   parameter int KP_KNEE = 6,    // beat period beyond which p falls as 1/P^2, 0 for 1/P throughout
+  parameter int DOUBLE_DECAY = 1, // 1 decays p at the width of a change of both bits
   parameter int G_FIRST = 0     // Q0.10 gain of the first change after rest, 0 for no step
 ) (
   input  logic       clk,
@@ -302,7 +303,7 @@ module ddr_ctrl #(
       timeout <= 1'b0;
     end else begin
       last_state <= {a, b};
-      if (change) doubled <= double;
+      if (change) doubled <= DOUBLE_DECAY != 0 && double;
       gap <= gap_next;
       timeout <= timeout_next;
     end
@@ -330,7 +331,7 @@ module ddr_ctrl #(
       fresh_ahead_double <= change ? scaled(FRESH_DOUBLE[1*PROPORTIONAL_BITS +: PROPORTIONAL_BITS], multiplicand)
                           : scaled(FRESH_DOUBLE[gap_held*PROPORTIONAL_BITS +: PROPORTIONAL_BITS], multiplicand);
       decay_ahead <= !change ? scaled(held_decay, multiplicand)
-                   : double ? scaled(DECAY_DOUBLE[1*PROPORTIONAL_BITS +: PROPORTIONAL_BITS], multiplicand)
+                   : DOUBLE_DECAY != 0 && double ? scaled(DECAY_DOUBLE[1*PROPORTIONAL_BITS +: PROPORTIONAL_BITS], multiplicand)
                    : a ^ b ? scaled(DECAY_NARROW[1*PROPORTIONAL_BITS +: PROPORTIONAL_BITS], multiplicand)
                    : scaled(DECAY_WIDE[1*PROPORTIONAL_BITS +: PROPORTIONAL_BITS], multiplicand);
       first_ahead <= product_first[16:2];

@@ -19,7 +19,8 @@ module ddr_ctrl_tb;
 
   // Override KP with the CTRL_KP macro, or run the first cut's law with CTRL_FIRST_CUT
 `ifdef CTRL_FIRST_CUT
-  ddr_ctrl #(.G_MAX(64), .KP(2048), .P_BY_CODE(0), .CODE_FLOOR(4), .KP_KNEE(0)) dut (
+  ddr_ctrl #(.G_MAX(64), .KP(2048), .P_BY_CODE(0), .CODE_FLOOR(4), .KP_KNEE(0),
+             .DOUBLE_DECAY(0)) dut (
 `elsif CTRL_KP
   ddr_ctrl #(.KP(`CTRL_KP)) dut (
 `else
@@ -231,7 +232,7 @@ module ddr_ctrl_tb;
       if (turn != 0) begin
         model_gap = 1;
         model_timeout = 0;
-        model_doubled = turn == 2;
+        model_doubled = dut.DOUBLE_DECAY != 0 && turn == 2;
       end else begin
         model_gap++;
         if (model_gap > 64.0 * share(present_index)) model_timeout = 1;
