@@ -465,3 +465,22 @@ Two lower findings of the same reading are also fixed in the plan.
        array released by the controller's drive output stands on a branch, not merged, since with
        the present controller it moved the light-load ripple at ff past its row (note "Light-load
        ripple with single fine units").
+
+A closed loop at the cold, high-supply crossings gave one more finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 9 24 18 21
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - 32
+     - At 1.98 V, -40 C and 5 mA the loop cycled by 467 mV (tt).
+     - breaks regulation
+     - p falls as 1/P^2 beyond 6 cycles, KP 20, decay at a double change's width.
+     - ``ripple_5ma_cold_high``, every corner
+     - 10.3, 8.9, 9.2 mV.

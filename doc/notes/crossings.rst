@@ -109,9 +109,37 @@ at the low MIM corner (note "Divider compensation short at the low MIM corner").
 Every other row holds at every crossing. KVCO stays at 290 MHz/V or more, since the crossings do
 not pair slow transistors with 85 C, which is where CI's kvco row misses (230 MHz/V at ss).
 
+The loop at 1.98 V and -40 C
+----------------------------
+
+The crossing of the highest supply with the coldest die at each process corner is where one
+switch unit carries the most current and the sense gain is highest, and the 5 mA loop oscillated
+there (note "Oscillation at 5 mA at 1.98 V and -40 C"). Its rows run in CI: ``regulate`` runs at
+tt, ss and ff with ``at = {vdd = 1.98, temp = -40}`` for ``vout_mean_5ma_cold_high`` and
+``ripple_5ma_cold_high``. The load step and the wake ran once at the same conditions, outside CI,
+with ``signoff sim signoff/demi_droop.toml BENCH --corner X --at vdd=1.98 --at temp=-40`` on
+commit 79512ff (extracted layout of ddr_vi_pair and ddr_vco_pair):
+
+=================== ===================================== =============== ==============
+Conditions          Load step droop (two rest phases)     Load step       Wake at 2 mA
+                                                          settling to 2 %
+=================== ===================================== =============== ==============
+tt, 1.98 V, -40 C   251 mV (212 and 251 mV)               0.80 us         0.24 us
+ss, 1.98 V, -40 C   472 mV (472 and 187 mV)               1.67 us         0.52 us
+ff, 1.98 V, -40 C   226 mV (199 and 226 mV)               0.66 us         0.21 us
+Limit               200 mV (droop row)                    4 us            5 us
+=================== ===================================== =============== ==============
+
+The load step misses the droop row here as it does at tt, ss and ff, where the row stands open.
+At ss the first rest phase did not stop at its first minimum: the loop rang at 8 mA and reached
+0.90 V 1.46 us after the step before it settled. The second rest phase was not held as asked at
+tt and ss, so its figure there is one more draw of the rest phase. Both open points are in the note "Oscillation at 5 mA at 1.98 V and -40 C".
+
 Not run
 -------
 
 - The mismatch run of vcopair (20 samples) at the crossings. Each crossing ran the nominal sample
   alone.
-- The loop benches (regulate, loadstep, release, wake, psrr, pdcurrent, quiescent) and the model.
+- The loop benches at fast_hot_low, slow_low_passives and fast_high_passives. At 1.98 V and
+  -40 C, which at ss is slow_cold_high, only regulate (in CI), loadstep and wake ran. release,
+  lightload, psrr, pdcurrent, quiescent and the model ran at no crossing.

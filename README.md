@@ -149,8 +149,9 @@ sampled beat can't alias. The taps split a beat into four states of 0.2, 0.3, 0.
 period. At each change of state the controller estimates the beat period P from the gap since
 the last change and the width of the state just left. It steps the accumulator by the present
 code times g(P), where g is G_MAX up to P_KNEE cycles and falls as 1/P^2 beyond, and adds a
-proportional term of KP x w / gap units, scaled by the code up to 4 units, that decays while the
-gap grows. Beyond a beat period of 64 cycles the loop holds. A change against the last direction
+proportional term of KP / P units up to KP_KNEE cycles and KP x KP_KNEE / P^2 beyond, scaled by
+the code up to 4 units, that decays while the gap grows (at the width of the change just made
+when it was of both bits). Beyond a beat period of 64 cycles the loop holds. A change against the last direction
 takes no step, and a change of both bits counts as two quarters in the last direction. Soft start
 holds every step to one unit after a wake until the first reversal or the first timeout. The
 fraction of the code drives one dither unit through a first-order sigma-delta.
@@ -159,13 +160,18 @@ fraction of the code drives one dither unit through a first-order sigma-delta.
 |---|---|---|
 | G_MAX | 64 (1/16 of the code per quarter) | rtl/ddr_ctrl.sv |
 | P_KNEE | 6 cycles | rtl/ddr_ctrl.sv |
-| KP | 4096 (16 unit-cycles), scaled by min(code, 4)/4 | rtl/ddr_ctrl.sv |
+| KP | 5120 (20 unit-cycles), scaled by min(code, 4)/4 | rtl/ddr_ctrl.sv |
+| KP_KNEE | 6 cycles | rtl/ddr_ctrl.sv |
+| DOUBLE_DECAY | 1, p decays at the width of a change of both bits | rtl/ddr_ctrl.sv |
 | Code floor in the step and p products | 1 unit | rtl/ddr_ctrl.sv |
 | Deadband | beat period above 64 cycles | rtl/ddr_ctrl.sv |
 | Trim codes | held at the code found at tt, 27 C | spice/ddr_trim.spice |
 
 The step law and the proportional term were tuned on the real-number loop model
-(model/ddr_loop_model.sv) and checked on transistors (doc/notes/loop-droop-levers.rst).
+(model/ddr_loop_model.sv) and checked on transistors (doc/notes/loop-droop-levers.rst). The
+proportional term falls as 1/P^2 beyond KP_KNEE because a term linear in the error down to the
+deadband made the loop oscillate at 5 mA with VIN at 1.98 V and -40 C, where a switch unit
+carries the most current (doc/notes/loop-cold-high-oscillation.rst).
 
 ## Layout
 
@@ -218,20 +224,21 @@ that is missing or cannot be read fails the bench. It takes 10 to 13 minutes on 
     signoff sim signoff/demi_droop.toml flow --corner tt
 
 The corner is only a label here, since the flow sets its own Liberty corners. The figures below
-are from `.ci/run` on a clean clone of commit ce0398b, and equal those of commit 154c3ec, whose
-controller RTL is the same. The routed design is clean
-and meets hold, but setup misses by about 8.2 ns at the slow corner, because the controller's paths
-are still several adders and a multiplier deep (doc/notes/flow-controller-timing.rst).
+are from that command on commit 79512ff, whose controller logic is that of the present RTL. The
+routed design is clean and meets hold, but setup misses by about 9.5 ns at the slow corner,
+because the controller's paths are still several adders and a multiplier deep
+(doc/notes/flow-controller-timing.rst). The controller before its proportional term fell beyond
+KP_KNEE (commit 54a56ee) missed by 8.154 ns.
 
 | Figure | Value |
 |---|---|
 | period_ns | 4.0 |
 | derate_pct | 5 |
-| setup_slack_ns | -8.154 (slow), +0.649 (fast) |
-| hold_slack_ns | +0.269 (slow), +0.088 (fast) |
+| setup_slack_ns | -9.470 (slow), +0.239 (fast) |
+| hold_slack_ns | +0.027 (slow), +0.067 (fast) |
 | violations | 0 |
 | power_uw | 1700 at 150 MHz, fast corner, at rest |
-| power_250mhz_uw | 2830 |
+| power_250mhz_uw | 2840 |
 
 The controller gates the clock of its step registers at rest with the kit's integrated clock gate,
 which lowers its power at rest from 3.14 to 1.72 mW at 150 MHz (gate-level runs of the routed
