@@ -149,7 +149,7 @@ Typical curves
 
 The curves come from the same run as the table, drawn by ``scripts/datasheet_plots.tcl``, except
 f_OUT/f_REF against VOUT, which comes from ``signoff sim benches/datasheet.toml fratio --corner
-tt,ss,ff`` on commit ab2198b, whose circuits are those of the table's run. Every curve is
+tt,ss,ff`` on commit e31db43, the table's run. Every curve is
 simulated on the extracted sense core.
 
 .. figure:: plots/load_step.png

@@ -160,7 +160,8 @@ Transistor results
 Before: ``.ci/run`` on a clean clone of commit ce0398b for the rows at tt, ss and ff (worst over
 the three corners), and the runs of commit 54a56ee above for 1.98 V and -40 C, whose controller is
 the same. After: ``signoff sim signoff/demi_droop.toml BENCH --corner X`` on commit 79512ff, one
-run per bench and corner, with the same netlists.
+run per bench and corner, with the same netlists. ``.ci/run`` on a clean clone of commit e31db43
+printed the same figures for every row of the table.
 
 ============================== ======================= ===========================================
 Row                            Before                  After
