@@ -43,12 +43,11 @@ Pins
    * - pd
      - input
      - Power-down, active high, VIN levels. High turns off the array, the divider, the converters
-       and the rings, and resets the controller.
+       and the rings, resets the controller, and discharges VOUT.
    * - trim_ref[3:0], trim_out[3:0]
      - input
      - Ring trim codes, VIN levels. Each bit adds a binary-weighted MIM load to one node of its
-       ring. The least significant bit is sized for 1.3 to 1.8 % of f0; its step was not
-       measured on its own.
+       ring. The least significant bit moves f0 by about 2.5 %.
    * - preset[6:0]
      - input
      - Array code loaded when pd falls.
@@ -107,13 +106,15 @@ steps the code one unit at a time until the first reversal or the first timeout 
 reaches 3 % of 1.40 V within a microsecond at 2 mA from 0 V.
 
 Find the trim codes once at test, at 27 C, by comparing the two rings with both inputs at
-1.40 V (the vcopair bench does this search), and hold them at every corner. With the codes found,
-the offset that the rings leave was at most 6.5 mV over 20 mismatch samples at tt, against the
-15 mV of the vco_offset_trimmed row (the table's run).
+1.40 V (the vcopair bench does this search), and hold them at every corner. Before trim the rings
+differ by 8.5 % of f0, one sigma over 20 mismatch samples at tt (the ring_mismatch row), which
+the vco_offset_untrimmed row gives as 28.0 mV referred to VOUT. With the codes found, the offset
+that the rings leave was at most 6.5 mV over the same samples, against the 15 mV of the
+vco_offset_trimmed row (the table's run).
 
-In power-down the divider's foot is off, so an unloaded VOUT floats up toward VIN on the array's
-leakage. The clamp of the ring currents keeps f_OUT/f_REF inside the alias window for any VOUT
-from 0 V to VIN, so the loop wakes in the right direction from either end.
+In power-down an NMOS in the array discharges VOUT to ground. The clamp of the ring currents
+keeps f_OUT/f_REF inside the alias window for any VOUT from 0 V to VIN, so the loop wakes in the
+right direction from either end.
 
 Electrical characteristics
 --------------------------
@@ -209,5 +210,8 @@ What was not run
 - Noise was not simulated: ngspice devices are silent in transient, and the macro has no
   noise row.
 - The loop simulates the controller's RTL through d_cosim, not its routed netlist. The routed
-  controller is judged by static timing alone.
+  controller is judged by static timing alone. At the slow corner the routed controller's
+  slowest path (about 13.5 ns, the 4 ns period less the slack of -9.47 ns) is also longer than
+  one CK_REF period (about 10.6 ns at 95 MHz, the ring_f0 row at ss), so the loop rows at ss hold
+  for the RTL's timing, not for the routed controller.
 - Supply rejection is a stretch row, simulated at tt only.

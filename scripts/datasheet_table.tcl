@@ -140,6 +140,9 @@ foreach check {spec goals} {
     }
 }
 
+# Statistics of the rows with mismatch samples, which run at tt
+set statistics {sigma "one sigma" mean "mean" sigma/mean "sigma over mean" 3sigma "three sigma"}
+
 # One line for each row, in the order of the configurations
 set lines {}
 set rows {}
@@ -172,6 +175,13 @@ foreach row $rows {
         set value [dict get $report figures spec.$name]
         set unit [expr {[dict exists $row unit] ? " [dict get $row unit]" : ""}]
         set corner [expr {[dict exists $row corners] ? [string map {\[ "" \] "" \" ""} [dict get $row corners]] : "signoff's figure over tt, ss, ff"}]
+        if {[dict exists $row samples] && [dict exists $row statistic]} {
+            set statistic [dict get $row statistic]
+            if {![dict exists $statistics $statistic]} {
+                fail "row $name: unknown statistic $statistic"
+            }
+            set corner "tt, [dict get $statistics $statistic] over [dict get $row samples] samples"
+        }
         if {$bench eq "flow"} {
             set corner "fast library, at rest"
         }

@@ -1,4 +1,4 @@
-# Three rows for the datasheet table tests
+# Four rows for the datasheet table tests
 [[spec]]
 name = "ripple_5ma"
 about = "Ripple at 5 mA"
@@ -19,4 +19,13 @@ about = "Current efficiency at 8 mA, from the model"
 figure = "model.efficiency_pct"
 min = 95.0
 unit = "%"
+stretch = true
+
+[[spec]]
+name = "vco_offset_untrimmed"
+about = "VCO pair offset before trim, one sigma over the mismatch samples, reported"
+figure = "vcopair.offset_untrimmed_mv"
+unit = "mV"
+samples = 20
+statistic = "sigma"
 stretch = true

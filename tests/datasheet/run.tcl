@@ -62,7 +62,13 @@ report table_good [expr {$status == 0
     && [string match "*- ripple_5ma\n*- at most 0.025 V\n*- 0.0125 V\n*- ff\n*- met\n*" $text]
     && [string match "*- kvco\n*- at least 250 MHz/V\n*- 230.4 MHz/V\n*- ss temp=85\n*- missed\n*" $text]
     && [string match "*- efficiency_8ma\n*- reported\n*- 94.81 %\n*" $text]
+    && [string match "*- vco_offset_untrimmed\n*- VCO pair offset before trim, one sigma over the mismatch samples, reported\n*- reported\n*- 40.7 mV\n*- tt, one sigma over 20 samples\n*" $text]
     && [string match "*report.json of test run*" $text]}] $output
+
+# Expect a statistic that the table does not know to fail
+lassign [run_script datasheet_table.tcl [file join $cases datasheet_report_good.json] "test run" \
+             [file join $work bad_statistic.rst] [file join $cases datasheet_rows_bad_statistic.toml]] status output
+report table_bad_statistic [expr {$status != 0 && [string match "*unknown statistic median*" $output]}] $output
 
 # Expect broken reports to fail
 foreach {name expected} {

@@ -1,0 +1,31 @@
+# Rows with a statistic that the table does not know
+[[spec]]
+name = "ripple_5ma"
+about = "Ripple at 5 mA"
+figure = "regulate.ripple_pp_v"
+max = 0.025
+unit = "V"
+
+[[spec]]
+name = "kvco"
+about = "OUT path gain"
+figure = "ccorange.kvco_mhz_per_v"
+min = 250.0
+unit = "MHz/V"
+
+[[spec]]
+name = "efficiency_8ma"
+about = "Current efficiency at 8 mA, from the model"
+figure = "model.efficiency_pct"
+min = 95.0
+unit = "%"
+stretch = true
+
+[[spec]]
+name = "vco_offset_untrimmed"
+about = "VCO pair offset before trim, one sigma over the mismatch samples, reported"
+figure = "vcopair.offset_untrimmed_mv"
+unit = "mV"
+samples = 20
+statistic = "median"
+stretch = true

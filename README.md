@@ -139,7 +139,7 @@ The leaf cells are xschem schematics, and the two that set the offset are also d
 | vss | ground | |
 | vout | output | 1.40 V regulated, 200 pF on chip |
 | vref | input | 1.40 V reference, 2.5 uA into the divider |
-| pd | input | power-down, high is off, VIN levels |
+| pd | input | power-down, high is off and discharges VOUT, VIN levels |
 | trim_ref[3:0], trim_out[3:0] | input | ring trim codes, VIN levels |
 | preset[6:0] | input | array code loaded when pd falls |
 
@@ -230,7 +230,10 @@ are from that command on commit 79512ff, whose controller logic is that of the p
 routed design is clean and meets hold, but setup misses by about 9.5 ns at the slow corner,
 because the controller's paths are still several adders and a multiplier deep
 (doc/notes/flow-controller-timing.rst). The controller before its proportional term fell beyond
-KP_KNEE (commit 54a56ee) missed by 8.154 ns.
+KP_KNEE (commit 54a56ee) missed by 8.154 ns. At the slow corner the routed controller's slowest
+path (about 13.5 ns, the 4 ns period less the slack of -9.47 ns) is also longer than one CK_REF
+period (about 10.6 ns at 95 MHz, the ring_f0 row at ss), so the loop rows at ss hold for the
+RTL's timing, not for the routed controller.
 
 | Figure | Value |
 |---|---|
