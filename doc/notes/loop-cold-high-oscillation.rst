@@ -38,8 +38,8 @@ current that follows the load and not the unit, so it is not the cause.
 
 The droop needs the opposite. In a 1 to 8 mA step the beat runs at the floor clamp, P is 2 to 7
 cycles, and the kick is a large share of what the code gains before the minimum. Halving KP on
-the loop model removed the oscillation and raised the worst droop over eight rest phases by 100
-to 170 mV.
+the loop model removed the oscillation and raised the worst droop over eight rest phases by 109
+to 173 mV at tt, ss and ff (trial ``kp_8`` below).
 
 Fix
 ---
