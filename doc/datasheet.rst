@@ -107,10 +107,9 @@ reaches 3 % of 1.40 V within a microsecond at 2 mA from 0 V.
 
 Find the trim codes once at test, at 27 C, by comparing the two rings with both inputs at
 1.40 V (the vcopair bench does this search), and hold them at every corner. Before trim the rings
-differ by 8.5 % of f0, one sigma over 20 mismatch samples at tt (the ring_mismatch row), which
-the vco_offset_untrimmed row gives as 28.0 mV referred to VOUT. With the codes found, the offset
-that the rings leave was at most 6.5 mV over the same samples, against the 15 mV of the
-vco_offset_trimmed row (the table's run).
+differ by 8.5 % of f0, one sigma over 20 mismatch samples at tt (the ring_mismatch row). With
+the codes found, the offset that the rings leave was at most 6.5 mV over the same samples,
+against the 15 mV of the vco_offset_trimmed row (the table's run).
 
 In power-down an NMOS in the array discharges VOUT to ground. The clamp of the ring currents
 keeps f_OUT/f_REF inside the alias window for any VOUT from 0 V to VIN, so the loop wakes in the

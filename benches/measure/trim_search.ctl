@@ -2,10 +2,13 @@
 * Ring pair trim search
 
 * Runs the deck's circuit through the parameters trim_ref_code, trim_out_code, vout_level and
-* vout_top, and needs v(ck_ref), v(tap0) and v(half) saved. Both offsets are magnitudes,
-* input-referred at VOUT. The search splits the correction between both codes, so that neither
-* runs to the end of its range first. More capacitance on the OUT ring lowers f_OUT and more on
-* the REF ring lowers f_REF, so the codes move apart from 8 in opposite directions.
+* vout_top, and needs v(ck_ref), v(tap0) and v(half) saved. Both offsets are input-referred at
+* VOUT. The untrimmed offset keeps its sign, (f_OUT - f_REF)/K_VCO at 1.40 V, positive where the
+* OUT ring runs fast, so that its spread over mismatch samples is one sigma of the offset; the
+* trimmed offset is a magnitude, held to its limit.
+* The search splits the correction between both codes, so that neither runs to the end of its
+* range first. More capacitance on the OUT ring lowers f_OUT and more on the REF ring lowers
+* f_REF, so the codes move apart from 8 in opposite directions.
 
 * Keep the search state in the const plot, which every run can see
 setplot const
@@ -123,7 +126,7 @@ end
 
 * Take the figures at the best point
 let kvco_mhz_per_v = kvco/1e6
-let offset_untrimmed_mv = abs(untrimmed)/kvco*1e3
+let offset_untrimmed_mv = untrimmed/kvco*1e3
 let offset_trimmed_mv = abs(errors[best])/kvco*1e3
 let untrimmed_error_pct = 100*(untrimmed_ratio - 1)
 let trim_ref_code = codes_ref[best]

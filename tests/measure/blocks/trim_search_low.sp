@@ -7,7 +7,8 @@ trim search with an untrimmed offset of -10.3 steps
 save v(ck_ref) v(tap0) v(half)
 source benches/measure/trim_search.ctl
 
-* Compare with the known answers, 10 codes apart the other way, with REF at 13
+* Compare with the known answers, 10 codes apart the other way, with REF at 13; the untrimmed
+* offset is negative, as the error is
 if (trim_ref_code eq 13) * (trim_out_code eq 3)
   echo "check codes = pass"
 else
@@ -23,7 +24,7 @@ if abs(kvco_mhz_per_v - 300) lt 1
 else
   echo "check kvco = fail $&kvco_mhz_per_v"
 end
-if abs(offset_untrimmed_mv - 82.4) lt 0.2
+if abs(offset_untrimmed_mv + 82.4) lt 0.2
   echo "check untrimmed offset = pass"
 else
   echo "check untrimmed offset = fail $&offset_untrimmed_mv"

@@ -23,7 +23,7 @@ if abs(kvco_mhz_per_v - 300) lt 1
 else
   echo "check kvco = fail $&kvco_mhz_per_v"
 end
-if abs(offset_untrimmed_mv - 122.4) lt 0.2
+if abs(offset_untrimmed_mv + 122.4) lt 0.2
   echo "check untrimmed offset = pass"
 else
   echo "check untrimmed offset = fail $&offset_untrimmed_mv"

@@ -325,7 +325,7 @@ The controller's benches run on their own with `make ctrl-test`, and at one prop
 | psrr | 1 MHz tone in VOUT against 100 mVpp on VIN | 5 mA |
 | ccorange | f0, KVCO, clamp limits, front-end current | converter and rings, VOUT from 0 V to VIN |
 | senselag | delay from a VOUT step to 90 % of the f_OUT change | steps to 1.55, 1.25, 1.40 and 1.37 V |
-| vcopair | offset before and after the trim search | both inputs at 1.40 V, 20 mismatch samples |
+| vcopair | offset before (signed, (f_OUT - f_REF)/K_VCO) and after (magnitude) the trim search | both inputs at 1.40 V, 20 mismatch samples |
 | dff | resolve time over the aperture, clock to output | beat sampler alone |
 | unitres | unit resistance, gate edge, power-down leakage | array at VOUT 1.40 V, at -40 and 85 C |
 | model | droop and efficiency of the loop model | block figures from ccorange, senselag and unitres at the same corner |
