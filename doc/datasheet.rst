@@ -202,8 +202,11 @@ What was not run
   codes lie furthest apart (sample 6) and its found codes, taken by hand from the vcopair run.
 - The crossings of the ranges (slow and cold at high VIN, fast and hot at low VIN, and the
   passives against the transistors) run block benches only, outside CI, with ``make crossings``.
-  The loop runs at 1.98 V and -40 C at each process corner: the 5 mA rows in CI, and the load
-  step and the wake once, outside CI (note "Block benches at the crossings").
+  The loop runs at 1.98 V and -40 C at each process corner: the 5 mA rows, the 8 to 1 mA
+  release and the 1 mA rest after a wake in CI, and the load step and the wake once, outside CI
+  (note "Block benches at the crossings"). The 1 mA rest runs with Gear's integration rule, since
+  at ss there the trapezoidal rule's trajectory missed a cycle that Gear's found (note "Cycle at
+  1 mA at 1.98 V and -40 C").
 - The full sweep of eight rest phases runs outside CI, with ``make droop-sweep``. CI runs the two
   worst phases at each corner.
 - Noise was not simulated: ngspice devices are silent in transient, and the macro has no

@@ -484,3 +484,9 @@ A closed loop at the cold, high-supply crossings gave one more finding.
      - p falls as 1/P^2 beyond 6 cycles, KP 20, decay at a double change's width.
      - ``ripple_5ma_cold_high``, every corner
      - 10.3, 8.9, 9.2 mV.
+   * - 33
+     - At 1.98 V, -40 C and 1 mA the loop could cycle by 331 mV (ss).
+     - breaks regulation
+     - A down kick takes at most half of the code.
+     - ``rest_1ma_low_cold_high``, ``rest_1ma_high_cold_high``, every corner
+     - 15.6, 17.5, 18.2 mV peak to peak.

@@ -12,7 +12,8 @@ module ddr_loop_model #(
   parameter int P_SHIFT = 2,
   parameter int CODE_FLOOR = 1,
   parameter int KP_KNEE = 6,
-  parameter int DOUBLE_DECAY = 1
+  parameter int DOUBLE_DECAY = 1,
+  parameter int DOWN_BOUND = 1
 );
 
   // Block figures at one corner, from the block benches
@@ -82,7 +83,8 @@ module ddr_loop_model #(
 
   ddr_ctrl #(.G_MAX(G_MAX), .P_KNEE(P_KNEE), .FALL(FALL), .KP(KP), .P_BY_CODE(P_BY_CODE),
              .P_CAP(P_CAP), .P_SHIFT(P_SHIFT), .CODE_FLOOR(CODE_FLOOR),
-             .KP_KNEE(KP_KNEE), .DOUBLE_DECAY(DOUBLE_DECAY)) control (
+             .KP_KNEE(KP_KNEE), .DOUBLE_DECAY(DOUBLE_DECAY),
+             .DOWN_BOUND(DOWN_BOUND)) control (
     .clk(clk), .pd(pd), .a(a), .b(b), .preset(preset_code[6:0]),
     .seg(seg), .bin(bin), .dither(dither)
   );

@@ -117,13 +117,20 @@ set drawn_trials {
     knee_6_kp_20_lag_2 {KP_KNEE 6 KP 5120}                 {tau_sense 2.0}
     knee_6_kp_20_double {KP_KNEE 6 KP 5120 DOUBLE_DECAY 1} {}
     knee_6_kp_20_double_lag_2 {KP_KNEE 6 KP 5120 DOUBLE_DECAY 1} {tau_sense 2.0}
+    rtl_lag_4     {KP_KNEE 6 KP 5120 DOUBLE_DECAY 1}         {tau_sense 4.0}
+    rtl_cap_8     {KP_KNEE 6 KP 5120 DOUBLE_DECAY 1 P_CAP 8 P_SHIFT 3} {}
+    rtl_kp_10     {KP_KNEE 6 KP 2560 DOUBLE_DECAY 1}         {}
+    rtl_cap_8_kp_24 {KP_KNEE 6 KP 6144 DOUBLE_DECAY 1 P_CAP 8 P_SHIFT 3} {}
+    rtl_cap_6     {KP_KNEE 6 KP 6827 DOUBLE_DECAY 1 P_CAP 6 P_SHIFT 3} {}
+    rtl_bound     {KP_KNEE 6 KP 5120 DOUBLE_DECAY 1 DOWN_BOUND 1} {}
+    rtl_bound_lag_4 {KP_KNEE 6 KP 5120 DOUBLE_DECAY 1 DOWN_BOUND 1} {tau_sense 4.0}
 }
 
 # Starting controller and trial list of each block set
 set first_cut {G_MAX 64 P_KNEE 6 FALL 2 KP 2048 P_BY_CODE 0 P_CAP 127 P_SHIFT 3 CODE_FLOOR 4 KP_KNEE 0
-               DOUBLE_DECAY 0}
+               DOUBLE_DECAY 0 DOWN_BOUND 0}
 set starts [dict create wide_clamp $first_cut narrow_clamp $first_cut \
-                drawn_core {KP 4096 KP_KNEE 0 DOUBLE_DECAY 0}]
+                drawn_core {KP 4096 KP_KNEE 0 DOUBLE_DECAY 0 DOWN_BOUND 0}]
 set trial_lists [dict create wide_clamp $schematic_trials narrow_clamp $schematic_trials \
                      drawn_core $drawn_trials]
 

@@ -11,6 +11,7 @@ module ddr_ctrl #(
   parameter int CODE_FLOOR = 1, // least code in the step and p products
   parameter int KP_KNEE = 6,    // beat period beyond which p falls as 1/P^2, 0 for 1/P throughout
   parameter int DOUBLE_DECAY = 1, // 1 decays p at the width of a change of both bits
+  parameter int DOWN_BOUND = 1, // 1 lets a down kick take at most half of the code
   parameter int G_FIRST = 0     // Q0.10 gain of the first change after rest, 0 for no step
 ) (
   input  logic       clk,
@@ -270,7 +271,16 @@ module ddr_ctrl #(
   assign proportional_up_next = move ? (double ? rising : up) : proportional_up;
 
   // Apply p outside the accumulator
-  assign proportional_step = 16'(proportional_next);
+  // A down kick takes at most half of the code. At a light load and high VIN the rest code is a
+  // few units, each a large share of the load, and a whole kick switched the array off, so VOUT
+  // fell at the load's full rate through the loop's latency and the next up kick was the largest
+  // that the table gives: a cycle of several hundred mV at 1 mA. An up kick stays whole, since a
+  // load step needs several times the rest code.
+  logic [15:0] half_code;
+  assign half_code = {2'b00, accumulator_next[14:1]};
+  assign proportional_step = DOWN_BOUND != 0 && !proportional_up_next
+                             && 16'(proportional_next) > half_code ? half_code
+                           : 16'(proportional_next);
   assign applied_next = proportional_up_next ? add_clamped(accumulator_next, proportional_step)
                                              : subtract_clamped(accumulator_next, proportional_step);
 

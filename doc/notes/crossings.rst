@@ -113,27 +113,31 @@ The loop at 1.98 V and -40 C
 ----------------------------
 
 The crossing of the highest supply with the coldest die at each process corner is where one
-switch unit carries the most current and the sense gain is highest, and the 5 mA loop oscillated
-there (note "Oscillation at 5 mA at 1.98 V and -40 C"). Its rows run in CI: ``regulate`` runs at
-tt, ss and ff with ``at = {vdd = 1.98, temp = -40}`` for ``vout_mean_5ma_cold_high`` and
-``ripple_5ma_cold_high``. The load step and the wake ran once at the same conditions, outside CI,
-with ``signoff sim signoff/demi_droop.toml BENCH --corner X --at vdd=1.98 --at temp=-40`` on
-commit 79512ff (extracted layout of ddr_vi_pair and ddr_vco_pair):
+switch unit carries the most current and the sense gain is highest. The loop oscillated there at
+5 mA (note "Oscillation at 5 mA at 1.98 V and -40 C") and could cycle at 1 mA at ss (note
+"Cycle at 1 mA at 1.98 V and -40 C"). Its rows run in CI at tt, ss and ff with
+``at = {vdd = 1.98, temp = -40}``: ``regulate`` for ``vout_mean_5ma_cold_high`` and
+``ripple_5ma_cold_high``, ``release`` for ``release_settle_cold_high`` and
+``release_overshoot_cold_high``, and ``rest`` for ``rest_1ma_low_cold_high`` and
+``rest_1ma_high_cold_high``. The load step and the wake ran at the same conditions outside CI,
+with ``signoff sim signoff/demi_droop.toml BENCH --corner X --at vdd=1.98 --at temp=-40``
+(extracted layout of ddr_vi_pair and ddr_vco_pair), the wake on commit 79512ff and the load step
+on commit 79512ff and again with a down kick bound to half of the code:
 
-=================== ===================================== =============== ==============
-Conditions          Load step droop (two rest phases)     Load step       Wake at 2 mA
-                                                          settling to 2 %
-=================== ===================================== =============== ==============
-tt, 1.98 V, -40 C   251 mV (212 and 251 mV)               0.80 us         0.24 us
-ss, 1.98 V, -40 C   472 mV (472 and 187 mV)               1.67 us         0.52 us
-ff, 1.98 V, -40 C   226 mV (199 and 226 mV)               0.66 us         0.21 us
-Limit               200 mV (droop row)                    4 us            5 us
-=================== ===================================== =============== ==============
+=================== ========================== ========================== ===============
+Conditions          Load step droop, commit    Load step droop with the   Wake at 2 mA,
+                    79512ff (settling to 2 %)  bound (settling to 2 %)    commit 79512ff
+=================== ========================== ========================== ===============
+tt, 1.98 V, -40 C   251 mV (0.80 us)           265 mV (0.68 us)           0.24 us
+ss, 1.98 V, -40 C   472 mV (1.67 us)           223 mV (2.83 us)           0.52 us
+ff, 1.98 V, -40 C   226 mV (0.66 us)           238 mV (2.12 us)           0.21 us
+Limit               200 mV (droop row), 4 us   200 mV, 4 us               5 us
+=================== ========================== ========================== ===============
 
 The load step misses the droop row here as it does at tt, ss and ff, where the row stands open.
-At ss the first rest phase did not stop at its first minimum: the loop rang at 8 mA and reached
-0.90 V 1.46 us after the step before it settled. The second rest phase was not held as asked at
-tt and ss, so its figure there is one more draw of the rest phase. Both open points are in the note "Oscillation at 5 mA at 1.98 V and -40 C".
+On commit 79512ff the loop rang at 8 mA after the step at ss and reached 0.90 V 1.46 us after it;
+with the bound it did not. With the bound the second rest phase was not held as asked at ss, so
+its figure there is one more draw of the rest phase.
 
 Not run
 -------
@@ -141,5 +145,5 @@ Not run
 - The mismatch run of vcopair (20 samples) at the crossings. Each crossing ran the nominal sample
   alone.
 - The loop benches at fast_hot_low, slow_low_passives and fast_high_passives. At 1.98 V and
-  -40 C, which at ss is slow_cold_high, only regulate (in CI), loadstep and wake ran. release,
-  lightload, psrr, pdcurrent, quiescent and the model ran at no crossing.
+  -40 C, which at ss is slow_cold_high, only regulate, release and rest (in CI), loadstep and
+  wake ran. lightload, psrr, pdcurrent, quiescent and the model ran at no crossing.

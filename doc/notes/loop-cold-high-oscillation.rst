@@ -194,10 +194,5 @@ cycle.
 Open points
 -----------
 
-- In the 1 to 8 mA step at ss, 1.98 V, -40 C the loop rang after the step from the first rest
-  phase, down to 0.90 V 1.46 us after it, and settled to 2 % in 1.67 us (note "Block benches at
-  the crossings"). Without the decay after a change of both bits the same phase drooped 232 mV
-  and settled in 1.07 us (commit 6320a15). The model does not ring there, even with twice the
-  sense tau.
 - The model still rings less than the transistors: at tt, 1.98 V, -40 C it cycled by 92 mV where
   the transistors cycled by 467 mV.

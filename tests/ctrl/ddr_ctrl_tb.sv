@@ -20,7 +20,7 @@ module ddr_ctrl_tb;
   // Override KP with the CTRL_KP macro, or run the first cut's law with CTRL_FIRST_CUT
 `ifdef CTRL_FIRST_CUT
   ddr_ctrl #(.G_MAX(64), .KP(2048), .P_BY_CODE(0), .CODE_FLOOR(4), .KP_KNEE(0),
-             .DOUBLE_DECAY(0)) dut (
+             .DOUBLE_DECAY(0), .DOWN_BOUND(0)) dut (
 `elsif CTRL_KP
   ddr_ctrl #(.KP(`CTRL_KP)) dut (
 `else
@@ -293,7 +293,8 @@ module ddr_ctrl_tb;
     return {thermometer, 4'(code % 16)};
   endfunction
 
-  // Saturation of the applied code, by end and by which operand is larger
+  // Saturation of the applied code, by end and by which operand is larger; at the bottom, with
+  // DOWN_BOUND set, whether the bound of half the accumulator took the down kick or not
   localparam int NEAR = 1024;
 
   int top_clamp_code_larger;
@@ -304,8 +305,10 @@ module ddr_ctrl_tb;
   int bottom_exact;
   int bottom_inward;
 
+  // A down kick takes at most half of the accumulator where DOWN_BOUND is set
   function automatic int applied_for(input int value);
-    int applied = model_p_up ? value + model_p : value - model_p;
+    int taken = dut.DOWN_BOUND != 0 && model_p > value / 2 ? value / 2 : model_p;
+    int applied = model_p_up ? value + model_p : value - taken;
     if (applied < 0) return 0;
     if (applied > 32767) return 32767;
     return applied;
@@ -319,8 +322,9 @@ module ddr_ctrl_tb;
       if (value + model_p <= 32767 && value + model_p > 32767 - NEAR) top_exact++;
       if (value < NEAR) bottom_inward++;
     end else begin
-      if (value < model_p) bottom_clamp++;
-      if (value > model_p && value - model_p < NEAR) bottom_exact++;
+      if (dut.DOWN_BOUND != 0 ? model_p > value / 2 : value < model_p) bottom_clamp++;
+      if (dut.DOWN_BOUND != 0 ? model_p <= value / 2
+                              : value > model_p && value - model_p < NEAR) bottom_exact++;
       if (value > 32767 - NEAR) top_inward++;
     end
   endtask

@@ -1,4 +1,4 @@
-window mean and ripple with no VOUT node, which must fail
+window mean, ripple and extremes with no VOUT node, which must fail
 
 vwave vsense 0 pwl(0 1.40 3u 1.41 5u 1.41 6u 1.41)
 rwave vsense 0 1k

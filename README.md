@@ -153,7 +153,8 @@ the last change and the width of the state just left. It steps the accumulator b
 code times g(P), where g is G_MAX up to P_KNEE cycles and falls as 1/P^2 beyond, and adds a
 proportional term of KP / P units up to KP_KNEE cycles and KP x KP_KNEE / P^2 beyond, scaled by
 the code up to 4 units, that decays while the gap grows (at the width of the change just made
-when it was of both bits). Beyond a beat period of 64 cycles the loop holds. A change against the last direction
+when it was of both bits). A down kick takes at most half of the code. Beyond a beat period of 64
+cycles the loop holds. A change against the last direction
 takes no step, and a change of both bits counts as two quarters in the last direction. Soft start
 holds every step to one unit after a wake until the first reversal or the first timeout. The
 fraction of the code drives one dither unit through a first-order sigma-delta.
@@ -165,6 +166,7 @@ fraction of the code drives one dither unit through a first-order sigma-delta.
 | KP | 5120 (20 unit-cycles), scaled by min(code, 4)/4 | rtl/ddr_ctrl.sv |
 | KP_KNEE | 6 cycles | rtl/ddr_ctrl.sv |
 | DOUBLE_DECAY | 1, p decays at the width of a change of both bits | rtl/ddr_ctrl.sv |
+| DOWN_BOUND | 1, a down kick takes at most half of the code | rtl/ddr_ctrl.sv |
 | Code floor in the step and p products | 1 unit | rtl/ddr_ctrl.sv |
 | Deadband | beat period above 64 cycles | rtl/ddr_ctrl.sv |
 | Trim codes | held at the code found at tt, 27 C | spice/ddr_trim.spice |
@@ -173,7 +175,9 @@ The step law and the proportional term were tuned on the real-number loop model
 (model/ddr_loop_model.sv) and checked on transistors (doc/notes/loop-droop-levers.rst). The
 proportional term falls as 1/P^2 beyond KP_KNEE because a term linear in the error down to the
 deadband made the loop oscillate at 5 mA with VIN at 1.98 V and -40 C, where a switch unit
-carries the most current (doc/notes/loop-cold-high-oscillation.rst).
+carries the most current (doc/notes/loop-cold-high-oscillation.rst). A down kick is held to half
+of the code because at 1 mA, where that rest code is about 4 units, a whole kick switched the
+array off and the loop cycled by several hundred mV at ss (doc/notes/loop-rest-cycle-cold-high.rst).
 
 ## Layout
 
@@ -316,6 +320,7 @@ The controller's benches run on their own with `make ctrl-test`, and at one prop
 | loadstep | droop, settling to 2 % | 1 to 8 mA in 0.5 us, started between 0.8 and 1.8 us once the beat holds the rest phase, the two worst phases of the sweep at each corner |
 | release | settling to 2 %, overshoot | 8 to 1 mA in 0.5 us at 1 us, from rest at 8 mA with the 8 mA rest code as preset |
 | lightload | mean VOUT, ripple, droop of the step back | 8 to 0.1 mA in 0.5 us at 1 us, window 3 to 5 us, back to 8 mA in 0.5 us at 5 us |
+| rest | lowest and highest VOUT, mean, ripple | wake with preset 4 and 1 mA on from the start, window 4 to 6 us, Gear's integration rule |
 | wakestep | droop | wake at 2 mA (700 ohm), then 2 to 8 mA in 0.5 us at 3 us |
 | wakehigh | time into 1.40 V +- 3 %, VOUT at wake | command bench: 2 mA, VOUT from VIN, at ff with the mismatch of vcopair sample 6 and its found codes (trim_ref 15, trim_out 0) |
 | startup | pd falling to the first CK_REF rising edge | divider, converters, rings and samplers alone |
