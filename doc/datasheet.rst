@@ -107,9 +107,11 @@ reaches 3 % of 1.40 V within a microsecond at 2 mA from 0 V.
 
 Find the trim codes once at test, at 27 C, by comparing the two rings with both inputs at
 1.40 V (the vcopair bench does this search), and hold them at every corner. Before trim the rings
-differ by 8.5 % of f0, one sigma over 20 mismatch samples at tt (the ring_mismatch row). With
-the codes found, the offset that the rings leave was at most 6.5 mV over the same samples,
-against the 15 mV of the vco_offset_trimmed row (the table's run).
+differ by 8.5 % of f0, one sigma over 20 mismatch samples at tt (the ring_mismatch row), and
+their offset referred to VOUT is 41.0 mV, one sigma of the signed offsets over the same samples
+(the vco_offset_untrimmed row, the table's run). With the codes found, the offset that the
+rings leave was at most 6.5 mV over the same samples, against the 15 mV of the
+vco_offset_trimmed row (the table's run).
 
 In power-down an NMOS in the array discharges VOUT to ground. The clamp of the ring currents
 keeps f_OUT/f_REF inside the alias window for any VOUT from 0 V to VIN, so the loop wakes in the
@@ -136,8 +138,8 @@ Supply current
 
 The quiescent_1ma row holds the analog blocks, the beat samplers and the array drivers, with the
 controller in d_cosim, which draws no current. The routed controller adds its own current. It
-gates the clock of its step registers at rest, and draws about 1.7 mW at the fast corner and
-150 MHz at rest in the deadband (about 0.9 mA from 1.95 V, the controller_power row, from a
+gates the clock of its step registers at rest, and draws about 1.6 mW at the fast corner and
+150 MHz at rest in the deadband (about 0.84 mA from 1.95 V, the controller_power row, from a
 gate-level run of the routed design in the ``flow`` bench), and about 0.6 mW with A and B held
 (a gate-level run outside CI, note "Controller clock power at rest"). That is more than twice the 350 uA that the quiescent row allows the analog blocks and
 drivers, so budget the supply for both. The controller_power row gives the routed controller's
@@ -149,8 +151,8 @@ Typical curves
 
 The curves come from the same run as the table, drawn by ``scripts/datasheet_plots.tcl``, except
 f_OUT/f_REF against VOUT, which comes from ``signoff sim benches/datasheet.toml fratio --corner
-tt,ss,ff`` on commit e31db43, the table's run. Every curve is
-simulated on the extracted sense core.
+tt,ss,ff`` on commit ab8ddc7, the table's run. Every curve is simulated on the extracted sense
+core.
 
 .. figure:: plots/load_step.png
 
@@ -213,7 +215,7 @@ What was not run
   noise row.
 - The loop simulates the controller's RTL through d_cosim, not its routed netlist. The routed
   controller is judged by static timing alone. At the slow corner the routed controller's
-  slowest path (about 13.5 ns, the 4 ns period less the slack of -9.47 ns) is also longer than
+  slowest path (about 16.7 ns, the 4 ns period less the slack of -12.69 ns) is also longer than
   one CK_REF period (about 10.6 ns at 95 MHz, the ring_f0 row at ss), so the loop rows at ss hold
   for the RTL's timing, not for the routed controller.
 - Supply rejection is a stretch row, simulated at tt only.

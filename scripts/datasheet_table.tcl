@@ -32,6 +32,7 @@ set sources {
     wakestep   "extracted sense core"
     wakehigh   "extracted sense core"
     lightload  "extracted sense core"
+    rest       "extracted sense core"
     psrr       "extracted sense core"
     quiescent  "extracted sense core"
     pdcurrent  "extracted sense core, controller as kit cells"

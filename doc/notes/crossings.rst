@@ -121,16 +121,16 @@ switch unit carries the most current and the sense gain is highest. The loop osc
 ``release_overshoot_cold_high``, and ``rest`` for ``rest_1ma_low_cold_high`` and
 ``rest_1ma_high_cold_high``. The load step and the wake ran at the same conditions outside CI,
 with ``signoff sim signoff/demi_droop.toml BENCH --corner X --at vdd=1.98 --at temp=-40``
-(extracted layout of ddr_vi_pair and ddr_vco_pair), the wake on commit 79512ff and the load step
-on commit 79512ff and again with a down kick bound to half of the code:
+(extracted layout of ddr_vi_pair and ddr_vco_pair), on commit 79512ff and again with a down kick
+bound to half of the code, the controller logic of commit ab8ddc7:
 
 =================== ========================== ========================== ===============
-Conditions          Load step droop, commit    Load step droop with the   Wake at 2 mA,
-                    79512ff (settling to 2 %)  bound (settling to 2 %)    commit 79512ff
+Conditions          Load step droop, commit    Load step droop with the   Wake at 2 mA, 79512ff
+                    79512ff (settling to 2 %)  bound (settling to 2 %)    and with the bound
 =================== ========================== ========================== ===============
-tt, 1.98 V, -40 C   251 mV (0.80 us)           265 mV (0.68 us)           0.24 us
-ss, 1.98 V, -40 C   472 mV (1.67 us)           223 mV (2.83 us)           0.52 us
-ff, 1.98 V, -40 C   226 mV (0.66 us)           238 mV (2.12 us)           0.21 us
+tt, 1.98 V, -40 C   251 mV (0.80 us)           265 mV (0.68 us)           0.24 and 0.25 us
+ss, 1.98 V, -40 C   472 mV (1.67 us)           223 mV (2.83 us)           0.52 and 0.24 us
+ff, 1.98 V, -40 C   226 mV (0.66 us)           238 mV (2.12 us)           0.21 and 0.20 us
 Limit               200 mV (droop row), 4 us   200 mV, 4 us               5 us
 =================== ========================== ========================== ===============
 

@@ -80,6 +80,17 @@ load step settling, tt / ss / ff          0.80 / 1.67 / 0.66 us (79512ff)  0.68 
 At ss the step no longer rings at 8 mA, and the rest returns from a pulse that pulls VOUT well
 outside the band. The light-load ripple at ff was 17.0 mV (``lightload --corner ff``).
 
+``.ci/run`` on a clean clone of commit ab8ddc7 printed the same rest figures, and the release at
+1.98 V and -40 C settled in 1.01, 2.27 and 0.84 us with 116, 148 and 141 mV of overshoot at tt,
+ss and ff, and the wake at 2 mA there took 0.25, 0.24 and 0.20 us (``wake --corner X --at
+vdd=1.98 --at temp=-40``; 0.24, 0.52 and 0.21 us on commit 79512ff). Every row met before is
+still met. At tt, ss and ff the droop row gave 230, 246 and
+209 mV, against 211, 246 and 218 mV on commit e31db43. The controller's setup slack through the
+stock flow fell from -9.470 to -12.687 ns at the slow corner and from +0.239 to -0.751 ns at the
+fast one, since the bound's compare and select sit between the accumulator's adders and the
+applied code's adder; a bound taken against the registered code would run beside those adders,
+and is not tried here.
+
 The loop model (``make model-trials MODEL_BLOCKS=drawn_core``, trials ``rtl_*``) did not cycle at
 1 mA in any trial, with or without the bound, even with four times the sense tau: it misses this
 cycle as it missed the 5 mA one (note "Oscillation at 5 mA at 1.98 V and -40 C"). Its droop with
