@@ -5,7 +5,8 @@ demi-droop rest at 1 mA from a wake
 .param preset_code=4 pd_release=20n supply_ripple=0
 .include loop_fixture.spice
 
-* load on from the start
+* load on from the start, an ideal source as in the other loop benches; until the array conducts
+* after the wake it pulls VOUT a little below 0 V, which the window at 4 to 6 us does not see
 iload vout 0 dc 1m
 
 * Gear's rule with a 0.1 ns step: at ss, 1.98 V and -40 C a cycle of several hundred mV and a

@@ -489,4 +489,4 @@ A closed loop at the cold, high-supply crossings gave one more finding.
      - breaks regulation
      - A down kick takes at most half of the code.
      - ``rest_1ma_low_cold_high``, ``rest_1ma_high_cold_high``, every corner
-     - 15.6, 17.5, 18.2 mV peak to peak.
+     - 15.6, 17.5, 18.2 mV peak to peak (.ci/run, commit ab8ddc7).

@@ -23,9 +23,9 @@ ss           trapezoidal, 50 ps             1.391 to 1.408 V     16.8 mV
 ============ ============================== ==================== ===================
 
 The same deck with the trapezoidal rule rested, so at ss both a quiet rest and the cycle hold at
-1 mA, and which one the wake reaches depends on its trajectory. With kit cells (clkbuf_4 and
-buf_2) on CK_REF, A and B in place of the 3 fF pin estimates, the trapezoidal rule rested too
-(18.2 mV). The 8 to 1 mA release at ss, 1.98 V, -40 C settled to 2 % in 2.44 us with 148 mV of
+1 mA, and which one the wake reaches depends on its trajectory. In a scratch copy outside the
+repository with kit cells (clkbuf_4 and buf_2) on CK_REF, A and B in place of the 3 fF pin
+estimates, the trapezoidal rule rested too (18.2 mV). The 8 to 1 mA release at ss, 1.98 V, -40 C settled to 2 % in 2.44 us with 148 mV of
 overshoot, so the release bench does not show the cycle; in the 1 to 8 mA step at ss there, the
 loop rang after the step and drooped 472 mV (note "Block benches at the crossings").
 
@@ -71,7 +71,8 @@ Run at 1.98 V, -40 C                      Before (commit 1958e6f)          After
 rest, Gear, tt / ss / ff, peak to peak    15.9 / 331 / 16.6 mV             15.6 / 17.5 / 18.2
                                                                            mV
 rest at ss with a 1.5 mA, 100 ns load     not run                          12.2 mV
-pulse at 2 us, Gear, 4 to 6 us
+pulse at 2 us, Gear, 4 to 6 us (scratch
+deck outside the repository)
 release at ss: settling, overshoot        2.44 us, 148 mV                  2.27 us, 148 mV
 load step droop, tt / ss / ff             251 / 472 / 226 mV (79512ff)     265 / 223 / 238 mV
 load step settling, tt / ss / ff          0.80 / 1.67 / 0.66 us (79512ff)  0.68 / 2.83 / 2.12 us
@@ -91,8 +92,14 @@ fast one, since the bound's compare and select sit between the accumulator's add
 applied code's adder; a bound taken against the registered code would run beside those adders,
 and is not tried here.
 
-The loop model (``make model-trials MODEL_BLOCKS=drawn_core``, trials ``rtl_*``) did not cycle at
-1 mA in any trial, with or without the bound, even with four times the sense tau: it misses this
-cycle as it missed the 5 mA one (note "Oscillation at 5 mA at 1.98 V and -40 C"). Its droop with
-the bound (trial ``rtl_bound``) is 204, 284 and 222 mV at tt, ss and ff and 234, 272 and 274 mV
-at 1.98 V and -40 C, against 204, 284, 222, 233, 236 and 274 mV without it.
+The loop model (``make model-trials MODEL_BLOCKS=drawn_core``, trials ``rtl_*``) did not show
+this cycle in any trial without the bound, even with four times the sense tau (``rtl_lag_4``,
+release at ss, 1.98 V, -40 C settled in 2.32 us): it misses it as it missed the 5 mA one (note
+"Oscillation at 5 mA at 1.98 V and -40 C"). Its droop with the bound (trial ``rtl_bound``) is
+204, 284 and 222 mV at tt, ss and ff and 234, 272 and 274 mV at 1.98 V and -40 C, against 204,
+284, 222, 233, 236 and 274 mV without it.
+
+Open point: with the bound and four times the sense tau (trial ``rtl_bound_lag_4``) the model's
+release at ss, 1.98 V, -40 C settled to 2 % only after 4.08 us, past the 4 us of the row, where
+the same trial without the bound settled in 2.32 us. With the measured tau it settled in 1.10 us
+(``rtl_bound``), and the transistors in 2.27 us. The waveform of that trial was not examined.
