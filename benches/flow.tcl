@@ -91,7 +91,8 @@ proc main {} {
     } figures]} {
         fail $figures
     }
-    foreach name {period_ns derate_pct setup_slack_ns hold_slack_ns violations power_uw power_250mhz_uw} {
+    foreach name {period_ns derate_pct setup_slack_ns setup_slack_slow_ns setup_slack_fast_ns
+                  hold_slack_ns violations power_uw power_250mhz_uw} {
         puts "$name = [dict get $figures $name]"
     }
 }

@@ -60,7 +60,7 @@ proc flow_reports::constraints {sdc origin} {
     return [dict create period_ns [lindex $periods 0] derate_pct [format %.2f $derate]]
 }
 
-# Pick the worst setup and hold slack over the corners
+# Pick the worst setup and hold slack over the corners, and give each corner's setup slack
 proc flow_reports::slack {report origin corners} {
     set found [dict create]
     foreach line [split $report \n] {
@@ -75,15 +75,19 @@ proc flow_reports::slack {report origin corners} {
     }
     set setup_worst 1e9
     set hold_worst 1e9
+    set figures [dict create]
     foreach corner $corners {
         if {![dict exists $found $corner]} {
             error "$origin: no slack for corner $corner"
         }
         lassign [dict get $found $corner] setup hold
+        dict set figures setup_slack_${corner}_ns $setup
         set setup_worst [expr {min($setup_worst, $setup)}]
         set hold_worst [expr {min($hold_worst, $hold)}]
     }
-    return [dict create setup_slack_ns $setup_worst hold_slack_ns $hold_worst]
+    dict set figures setup_slack_ns $setup_worst
+    dict set figures hold_slack_ns $hold_worst
+    return $figures
 }
 
 # Read the router's last DRC count and the last antenna check of the routing log

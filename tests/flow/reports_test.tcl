@@ -33,13 +33,17 @@ proc figures_of {folder} {
 set figures [figures_of $good]
 report known [expr {[dict get $figures period_ns] == 4.0 && [dict get $figures derate_pct] == 5.0
                     && [dict get $figures setup_slack_ns] == -0.215 && [dict get $figures hold_slack_ns] == 0.083
+                    && [dict get $figures setup_slack_slow_ns] == -0.215
+                    && [dict get $figures setup_slack_fast_ns] == 1.3
                     && [dict get $figures violations] == 9 && [dict get $figures power_uw] == 12200.0
                     && [dict get $figures power_250mhz_uw] == 13900.0}] $figures
 
 # Pick the worst with the corners the other way round
 set figures [figures_of [variant swapped 6_corners.rpt [file join $cases flow_corners_swapped.rpt]]]
 report worst_swapped [expr {[dict get $figures setup_slack_ns] == -0.215
-                            && [dict get $figures hold_slack_ns] == 0.083}] $figures
+                            && [dict get $figures hold_slack_ns] == 0.083
+                            && [dict get $figures setup_slack_slow_ns] == 1.3
+                            && [dict get $figures setup_slack_fast_ns] == -0.215}] $figures
 
 # Expect every missing or broken report to fail
 foreach {name file replacement expected} {
