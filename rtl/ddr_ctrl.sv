@@ -161,6 +161,7 @@ module ddr_ctrl #(
   logic [15:0] step_first;
   logic [SCALED_BITS-1:0] proportional_fresh, proportional_decay, proportional_next;
   logic        proportional_up_next;
+  logic        decay_smaller;
   logic [15:0] proportional_step;
   logic [14:0] applied_next;
   logic [6:0]  code_next;
@@ -267,7 +268,7 @@ module ddr_ctrl #(
 
   assign proportional_next = soft_start ? '0
                            : change ? (move && !timeout ? proportional_fresh : '0)
-                           : (proportional_decay < proportional ? proportional_decay : proportional);
+                           : (decay_smaller ? proportional_decay : proportional);
   assign proportional_up_next = move ? (double ? rising : up) : proportional_up;
 
   // Apply p outside the accumulator
@@ -276,11 +277,35 @@ module ddr_ctrl #(
   // fell at the load's full rate through the loop's latency and the next up kick was the largest
   // that the table gives: a cycle of several hundred mV at 1 mA. An up kick stays whole, since a
   // load step needs several times the rest code.
+  // The bound is half of the registered code, and each candidate p is compared with it from
+  // registers, so the compares run beside the accumulator's adders and only the select that picks
+  // p sits before the applied code's adder. A step down on the same edge takes at most an eighth
+  // of the code, so the applied code keeps at least three eighths of the registered one.
   logic [15:0] half_code;
-  assign half_code = {2'b00, accumulator_next[14:1]};
-  assign proportional_step = DOWN_BOUND != 0 && !proportional_up_next
-                             && 16'(proportional_next) > half_code ? half_code
-                           : 16'(proportional_next);
+  logic [15:0] fresh_single_down, fresh_double_down, decayed_down;
+  logic [15:0] kick_single, kick_double, decayed_step;
+
+  function automatic logic [15:0] bounded(input logic [SCALED_BITS-1:0] value,
+                                          input logic [15:0] bound);
+    return DOWN_BOUND != 0 && 16'(value) > bound ? bound : 16'(value);
+  endfunction
+
+  assign half_code = {2'b00, accumulator[14:1]};
+  assign decay_smaller = proportional_decay < proportional;
+  assign fresh_single_down = bounded(fresh_ahead_single, half_code);
+  assign fresh_double_down = bounded(fresh_ahead_double, half_code);
+  assign decayed_down = decay_smaller ? bounded(proportional_decay, half_code)
+                                      : bounded(proportional, half_code);
+
+  assign kick_single = up ? 16'(fresh_ahead_single) : fresh_single_down;
+  assign kick_double = rising ? 16'(fresh_ahead_double) : fresh_double_down;
+  assign decayed_step = proportional_up ? 16'(decay_smaller ? proportional_decay : proportional)
+                                        : decayed_down;
+
+  // The same choice as proportional_next, of the bounded terms
+  assign proportional_step = soft_start ? '0
+                           : change ? (move && !timeout ? (double ? kick_double : kick_single) : '0)
+                           : decayed_step;
   assign applied_next = proportional_up_next ? add_clamped(accumulator_next, proportional_step)
                                              : subtract_clamped(accumulator_next, proportional_step);
 

@@ -294,7 +294,7 @@ module ddr_ctrl_tb;
   endfunction
 
   // Saturation of the applied code, by end and by which operand is larger; at the bottom, with
-  // DOWN_BOUND set, whether the bound of half the accumulator took the down kick or not
+  // DOWN_BOUND set, whether the bound of half the registered accumulator took the down kick or not
   localparam int NEAR = 1024;
 
   int top_clamp_code_larger;
@@ -305,9 +305,12 @@ module ddr_ctrl_tb;
   int bottom_exact;
   int bottom_inward;
 
-  // A down kick takes at most half of the accumulator where DOWN_BOUND is set
+  // The accumulator held before the last edge, whose half bounds that edge's down kick
+  int held_value = 0;
+
+  // A down kick takes at most half of the held accumulator where DOWN_BOUND is set
   function automatic int applied_for(input int value);
-    int taken = dut.DOWN_BOUND != 0 && model_p > value / 2 ? value / 2 : model_p;
+    int taken = dut.DOWN_BOUND != 0 && model_p > held_value / 2 ? held_value / 2 : model_p;
     int applied = model_p_up ? value + model_p : value - taken;
     if (applied < 0) return 0;
     if (applied > 32767) return 32767;
@@ -322,8 +325,8 @@ module ddr_ctrl_tb;
       if (value + model_p <= 32767 && value + model_p > 32767 - NEAR) top_exact++;
       if (value < NEAR) bottom_inward++;
     end else begin
-      if (dut.DOWN_BOUND != 0 ? model_p > value / 2 : value < model_p) bottom_clamp++;
-      if (dut.DOWN_BOUND != 0 ? model_p <= value / 2
+      if (dut.DOWN_BOUND != 0 ? model_p > held_value / 2 : value < model_p) bottom_clamp++;
+      if (dut.DOWN_BOUND != 0 ? model_p <= held_value / 2
                               : value > model_p && value - model_p < NEAR) bottom_exact++;
       if (value > 32767 - NEAR) top_inward++;
     end
@@ -354,6 +357,7 @@ module ddr_ctrl_tb;
       if (trend == -1) check(value <= previous, $sformatf("code rose from %0d to %0d", previous, value));
       previous = value;
     end
+    held_value = dut.accumulator;
   end
 
   // Scenario steps
