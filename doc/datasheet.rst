@@ -138,8 +138,8 @@ Supply current
 
 The quiescent_1ma row holds the analog blocks, the beat samplers and the array drivers, with the
 controller in d_cosim, which draws no current. The routed controller adds its own current. It
-gates the clock of its step registers at rest, and draws about 1.6 mW at the fast corner and
-150 MHz at rest in the deadband (about 0.84 mA from 1.95 V, the controller_power row, from a
+gates the clock of its step registers at rest, and draws about 1.7 mW at the fast corner and
+150 MHz at rest in the deadband (about 0.89 mA from 1.95 V, the controller_power row, from a
 gate-level run of the routed design in the ``flow`` bench), and about 0.6 mW with A and B held
 (a gate-level run outside CI, note "Controller clock power at rest"). That is more than twice the 350 uA that the quiescent row allows the analog blocks and
 drivers, so budget the supply for both. The controller_power row gives the routed controller's
@@ -215,7 +215,7 @@ What was not run
   noise row.
 - The loop simulates the controller's RTL through d_cosim, not its routed netlist. The routed
   controller is judged by static timing alone. At the slow corner the routed controller's
-  slowest path (about 16.7 ns, the 4 ns period less the slack of -12.69 ns) is also longer than
+  slowest path (about 13.8 ns, the 4 ns period less the slack of -9.84 ns) is also longer than
   one CK_REF period (about 10.6 ns at 95 MHz, the ring_f0 row at ss), so the loop rows at ss hold
   for the RTL's timing, not for the routed controller.
 - Supply rejection is a stretch row, simulated at tt only.

@@ -487,6 +487,13 @@ A closed loop at the cold, high-supply crossings gave one more finding.
    * - 33
      - At 1.98 V, -40 C and 1 mA the loop could cycle by 331 mV (ss).
      - breaks regulation
-     - A down kick takes at most half of the code.
+     - A down kick takes at most half of the registered code.
      - ``rest_1ma_low_cold_high``, ``rest_1ma_high_cold_high``, every corner
      - 15.6, 17.5, 18.2 mV peak to peak (.ci/run, commit ab8ddc7).
+   * - 34
+     - A down kick bounded by the next code put a compare after the accumulator's adders:
+       -0.751 ns setup slack at ff.
+     - blocks flow slack
+     - Bound by half of the registered code, compared from registers.
+     - ``flow_setup_slack_fast``
+     - +0.090 ns (.ci/run, commit 32dea72).

@@ -204,7 +204,12 @@ foreach row $rows {
         append limit " [lindex $figure 1]"
     }
     switch -- $bench {
-        flow {set corner "slow and fast libraries"}
+        flow {
+            # A figure of one corner names its library
+            set corner [expr {[string match *_fast_* [dict get $row figure]] ? "fast library"
+                              : [string match *_slow_* [dict get $row figure]] ? "slow library"
+                              : "slow and fast libraries"}]
+        }
         ctrl {set corner "logic"}
     }
     set status [expr {[dict get $item status] eq "pass" ? "met" : "missed"}]

@@ -88,9 +88,9 @@ vdd=1.98 --at temp=-40``; 0.24, 0.52 and 0.21 us on commit 79512ff). Every row m
 still met. At tt, ss and ff the droop row gave 230, 246 and
 209 mV, against 211, 246 and 218 mV on commit e31db43. The controller's setup slack through the
 stock flow fell from -9.470 to -12.687 ns at the slow corner and from +0.239 to -0.751 ns at the
-fast one, since the bound's compare and select sit between the accumulator's adders and the
-applied code's adder; a bound taken against the registered code would run beside those adders,
-and is not tried here.
+fast one, since the bound's compare and select sat between the accumulator's adders and the
+applied code's adder. The bound is now taken against the registered code, beside those adders
+(note "Fast corner setup slack lost to the down kick's bound").
 
 The loop model (``make model-trials MODEL_BLOCKS=drawn_core``, trials ``rtl_*``) did not show
 this cycle in any trial without the bound, even with four times the sense tau (``rtl_lag_4``,

@@ -1,4 +1,4 @@
-# Four rows for the datasheet table tests
+# Six rows for the datasheet table tests
 [[spec]]
 name = "ripple_5ma"
 about = "Ripple at 5 mA"
@@ -29,3 +29,17 @@ unit = "mV"
 samples = 20
 statistic = "sigma"
 stretch = true
+
+[[spec]]
+name = "flow_setup_slack"
+about = "Worst setup slack, slow and fast corners"
+figure = "flow.setup_slack_ns"
+min = 0.0
+unit = "ns"
+
+[[spec]]
+name = "flow_setup_slack_fast"
+about = "Setup slack at the fast corner alone"
+figure = "flow.setup_slack_fast_ns"
+min = 0.0
+unit = "ns"

@@ -63,6 +63,8 @@ report table_good [expr {$status == 0
     && [string match "*- kvco\n*- at least 250 MHz/V\n*- 230.4 MHz/V\n*- ss temp=85\n*- missed\n*" $text]
     && [string match "*- efficiency_8ma\n*- reported\n*- 94.81 %\n*" $text]
     && [string match "*- vco_offset_untrimmed\n*- VCO pair offset before trim, one sigma over the mismatch samples, reported\n*- reported\n*- 40.7 mV\n*- tt, one sigma over 20 samples\n*" $text]
+    && [string match "*- flow_setup_slack\n*- at least 0 ns\n*- -9.836 ns\n*- slow and fast libraries\n*- missed\n*" $text]
+    && [string match "*- flow_setup_slack_fast\n*- at least 0 ns\n*- 0.09 ns\n*- fast library\n*- met\n*" $text]
     && [string match "*report.json of test run*" $text]}] $output
 
 # Expect a statistic that the table does not know to fail

@@ -157,7 +157,8 @@ the last change and the width of the state just left. It steps the accumulator b
 code times g(P), where g is G_MAX up to P_KNEE cycles and falls as 1/P^2 beyond, and adds a
 proportional term of KP / P units up to KP_KNEE cycles and KP x KP_KNEE / P^2 beyond, scaled by
 the code up to 4 units, that decays while the gap grows (at the width of the change just made
-when it was of both bits). A down kick takes at most half of the code. Beyond a beat period of 64
+when it was of both bits). A down kick takes at most half of the code held before the edge.
+Beyond a beat period of 64
 cycles the loop holds. A change against the last direction
 takes no step, and a change of both bits counts as two quarters in the last direction. Soft start
 holds every step to one unit after a wake until the first reversal or the first timeout. The
@@ -170,7 +171,7 @@ fraction of the code drives one dither unit through a first-order sigma-delta.
 | KP | 5120 (20 unit-cycles), scaled by min(code, 4)/4 | rtl/ddr_ctrl.sv |
 | KP_KNEE | 6 cycles | rtl/ddr_ctrl.sv |
 | DOUBLE_DECAY | 1, p decays at the width of a change of both bits | rtl/ddr_ctrl.sv |
-| DOWN_BOUND | 1, a down kick takes at most half of the code | rtl/ddr_ctrl.sv |
+| DOWN_BOUND | 1, a down kick takes at most half of the registered code | rtl/ddr_ctrl.sv |
 | Code floor in the step and p products | 1 unit | rtl/ddr_ctrl.sv |
 | Deadband | beat period above 64 cycles | rtl/ddr_ctrl.sv |
 | Trim codes | held at the code found at tt, 27 C | spice/ddr_trim.spice |
@@ -182,6 +183,8 @@ deadband made the loop oscillate at 5 mA with VIN at 1.98 V and -40 C, where a s
 carries the most current (doc/notes/loop-cold-high-oscillation.rst). A down kick is held to half
 of the code because at 1 mA, where that rest code is about 4 units, a whole kick switched the
 array off and the loop cycled by several hundred mV at ss (doc/notes/loop-rest-cycle-cold-high.rst).
+The bound is half of the registered code, not of the next one, so that its compares run from
+registers beside the accumulator's adders (doc/notes/flow-down-bound-timing.rst).
 
 ## Layout
 
@@ -222,39 +225,41 @@ slack of 0.195 ns with it against 0.210 ns with `ff_100C_1v95`.
 
 The `flow` bench runs the stages in turn in its own folder and reads its figures from the flow's
 reports with `benches/lib/flow_reports.tcl`: the period and the derate from the final SDC, the
-worst setup and hold slack of both corners from a report that `flow/corners.tcl` writes after
+setup slack of each corner and the worst setup and hold slack of both from a report that
+`flow/corners.tcl` writes after
 routing, the routing DRC and antenna counts from the routing log, the slew, capacitance and fanout
 violations from the final report, and the routed power at the fast corner at 150 MHz (the CK_REF
 rate) and at 250 MHz with the controller at rest. That power comes from the routed design's own
 switching: Icarus runs the routed netlist with the kit's functional cell models
 (`benches/flow_rest_tb.sv`), A and B stepping one quarter at a time through a beat of 256 cycles,
 inside the deadband, and `flow/rest_power.tcl` has OpenROAD read that run's dump. A report or log
-that is missing or cannot be read fails the bench. It takes 10 to 13 minutes on two threads:
+that is missing or cannot be read fails the bench. It took 18 to 22 minutes on two threads here,
+beside other runs:
 
     signoff sim signoff/demi_droop.toml flow --corner tt
 
 The corner is only a label here, since the flow sets its own Liberty corners. The figures below
-are from `.ci/run` on a clean clone of commit ab8ddc7. The routed design is clean and meets hold,
-but setup misses by about 12.7 ns at the slow corner and 0.75 ns at the fast one, because the
-controller's paths are still several adders and a multiplier deep
-(doc/notes/flow-controller-timing.rst), and the bound of a down kick to half of the code adds a
-compare and a select between the accumulator's adders and the applied code's adder. Without that
-bound (commit 79512ff) setup missed by 9.470 ns at the slow corner and met with +0.239 ns at the
-fast one; before the proportional term fell beyond KP_KNEE (commit 54a56ee) it missed by
-8.154 ns. At the slow corner the routed controller's slowest path (about 16.7 ns, the 4 ns
-period less the slack of -12.69 ns) is also longer than one CK_REF period (about 10.6 ns at
-95 MHz, the ring_f0 row at ss), so the loop rows at ss hold for the RTL's timing, not for the
-routed controller.
+are from `.ci/run` on a clean clone of commit 32dea72. The routed design is clean and meets hold,
+and setup meets at the fast corner with +0.090 ns (the row flow_setup_slack_fast) but misses by
+about 9.8 ns at the slow corner, because the controller's paths are still several adders and a
+multiplier deep (doc/notes/flow-controller-timing.rst). The bound of a down kick compares each
+candidate p with half of the registered code, beside the accumulator's adders; with DOWN_BOUND
+set to 0 the same bench gave -9.397 and +0.286 ns (`signoff sim` on commit ecb0988 with that one
+change), and with the bound taken from the next code, in series after those adders, -12.687 and
+-0.751 ns (doc/notes/flow-down-bound-timing.rst). At the slow corner the routed controller's
+slowest path (about 13.8 ns, the 4 ns period less the slack of -9.84 ns) is also longer than one
+CK_REF period (about 10.6 ns at 95 MHz, the ring_f0 row at ss), so the loop rows at ss hold for
+the RTL's timing, not for the routed controller.
 
 | Figure | Value |
 |---|---|
 | period_ns | 4.0 |
 | derate_pct | 5 |
-| setup_slack_ns | -12.687 (slow), -0.751 (fast) |
-| hold_slack_ns | +0.206 (slow), +0.119 (fast) |
+| setup_slack_ns | -9.836 (slow), +0.090 (fast) |
+| hold_slack_ns | +0.201 (slow), +0.027 (fast) |
 | violations | 0 |
-| power_uw | 1630 at 150 MHz, fast corner, at rest |
-| power_250mhz_uw | 2710 |
+| power_uw | 1730 at 150 MHz, fast corner, at rest |
+| power_250mhz_uw | 2880 |
 
 The controller gates the clock of its step registers at rest with the kit's integrated clock gate,
 which lowers its power at rest from 3.14 to 1.72 mW at 150 MHz (gate-level runs of the routed
@@ -342,7 +347,7 @@ The controller's benches run on their own with `make ctrl-test`, and at one prop
 | unitres | unit resistance, gate edge, power-down leakage | array at VOUT 1.40 V, at -40 and 85 C |
 | model | droop and efficiency of the loop model | block figures from ccorange, senselag and unitres at the same corner |
 | ctrl | failed checks, checks, unknown outputs | controller bench in Verilator and Icarus, reset test in Icarus |
-| flow | period, derate, worst setup and hold slack, violations, power | stock OpenROAD flow, sky130hd, slow and fast corners |
+| flow | period, derate, setup slack of each corner, worst setup and hold slack, violations, power | stock OpenROAD flow, sky130hd, slow and fast corners |
 
 Every loop bench feeds VIN through 1 ohm, VREF through 1 kohm, and pd, trim and preset pins through
 1 kohm. A loop bench starts in power-down with no load, releases pd after 20 ns with the preset
