@@ -158,9 +158,8 @@ code times g(P), where g is G_MAX up to P_KNEE cycles and falls as 1/P^2 beyond,
 proportional term of KP / P units up to KP_KNEE cycles and KP x KP_KNEE / P^2 beyond, scaled by
 the code up to 4 units, that decays while the gap grows (at the width of the change just made
 when it was of both bits). A down kick takes at most half of the code held before the edge.
-Beyond a beat period of 64
-cycles the loop holds. A change against the last direction
-takes no step, and a change of both bits counts as two quarters in the last direction. Soft start
+Beyond a beat period of 64 cycles the loop holds. A change against the last direction takes no
+step, and a change of both bits counts as two quarters in the last direction. Soft start
 holds every step to one unit after a wake until the first reversal or the first timeout. The
 fraction of the code drives one dither unit through a first-order sigma-delta.
 
