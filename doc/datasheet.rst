@@ -151,7 +151,7 @@ Typical curves
 
 The curves come from the same run as the table, drawn by ``scripts/datasheet_plots.tcl``, except
 f_OUT/f_REF against VOUT, which comes from ``signoff sim benches/datasheet.toml fratio --corner
-tt,ss,ff`` on commit ab8ddc7, the table's run. Every curve is simulated on the extracted sense
+tt,ss,ff`` on commit db40504, the table's run. Every curve is simulated on the extracted sense
 core.
 
 .. figure:: plots/load_step.png
@@ -206,11 +206,16 @@ What was not run
   passives against the transistors) run block benches only, outside CI, with ``make crossings``.
   The loop runs at 1.98 V and -40 C at each process corner: the 5 mA rows, the 8 to 1 mA
   release and the 1 mA rest after a wake in CI, and the load step and the wake once, outside CI
-  (note "Block benches at the crossings"). The 1 mA rest runs with Gear's integration rule, since
+  (note "Block benches at the crossings"). There the 1 to 8 mA step droops by 345, 523 and
+  245 mV at tt, ss and ff, and VOUT rings at 8 mA by up to about 200 mV for 1.4 to 3.7 us after
+  it (``signoff sim signoff/demi_droop.toml loadstep --corner X --at vdd=1.98 --at temp=-40`` on
+  commit db40504; note "Fast corner setup slack lost to the down kick's bound"). The 1 mA rest runs with Gear's integration rule, since
   at ss there the trapezoidal rule's trajectory missed a cycle that Gear's found (note "Cycle at
   1 mA at 1.98 V and -40 C").
 - The full sweep of eight rest phases runs outside CI, with ``make droop-sweep``. CI runs the two
-  worst phases at each corner.
+  worst phases at each corner. In the table's run the controller held only one of the two as
+  asked at tt and at ff (the row droop_phases_placed): the droop there comes from one placed
+  phase and one that the bench did not place.
 - Noise was not simulated: ngspice devices are silent in transient, and the macro has no
   noise row.
 - The loop simulates the controller's RTL through d_cosim, not its routed netlist. The routed

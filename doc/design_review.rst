@@ -483,17 +483,17 @@ A closed loop at the cold, high-supply crossings gave one more finding.
      - breaks regulation
      - p falls as 1/P^2 beyond 6 cycles, KP 20, decay at a double change's width.
      - ``ripple_5ma_cold_high``, every corner
-     - 10.3, 8.9, 9.2 mV.
+     - 8.9, 9.0, 9.1 mV (.ci/run, commit db40504).
    * - 33
      - At 1.98 V, -40 C and 1 mA the loop could cycle by 331 mV (ss).
      - breaks regulation
      - A down kick takes at most half of the registered code.
      - ``rest_1ma_low_cold_high``, ``rest_1ma_high_cold_high``, every corner
-     - 15.6, 17.5, 18.2 mV peak to peak (.ci/run, commit ab8ddc7).
+     - 16.1, 15.4, 16.3 mV peak to peak (.ci/run, commit db40504).
    * - 34
      - A down kick bounded by the next code put a compare after the accumulator's adders:
        -0.751 ns setup slack at ff.
      - blocks flow slack
      - Bound by half of the registered code, compared from registers.
      - ``flow_setup_slack_fast``
-     - +0.090 ns (.ci/run, commit 32dea72).
+     - +0.090 ns (.ci/run, commit db40504).

@@ -73,7 +73,51 @@ load step at tt, phase 11 up: droop        230.4 mV             202.5 mV
 load step at tt, phase 10 up: droop        213.0 mV, placed     183.3 mV, not placed
 ========================================== ==================== ====================
 
-On commit 32dea72 the load step bench did not place the phase 10 up at tt: its VREF pulses did
-not move the beat as planned between 0.85 and 1.29 us, and the step started out of time in the
-state 10 entered down, so droop_phases_placed read 1 there against 2 on commit ecb0988. That row
-is a stretch row; the bench's placement was not changed.
+``.ci/run`` on a clean clone of commit db40504 (the fix, with the load step bench given 60
+minutes a run) ended with the same open rows as before, and with the same flow
+figures as the table above. Its loop figures at tt, ss and ff, against ``.ci/run`` on a clean
+clone of commit ab8ddc7 (bound on the next code):
+
+========================================== ========================= =========================
+Figure (tt, ss, ff)                        Commit ab8ddc7            Commit db40504
+========================================== ========================= =========================
+droop, worst of the two phases             230, 246, 209 mV          203, 246, 226 mV
+rest phases held as asked at the step      2, 2, 2                   1, 2, 1
+rest at 1 mA, 1.98 V, -40 C, peak to peak  15.6, 17.5, 18.2 mV       16.1, 15.4, 16.3 mV
+release at 1.98 V, -40 C, slowest          2.27 us (ss)              1.17 us (ss)
+settling
+release at 1.98 V, -40 C, largest          148 mV (ss)               148 mV (ss)
+overshoot
+ripple at 5 mA, 1.98 V, -40 C              9.4 mV (worst)            8.9, 9.0, 9.1 mV
+========================================== ========================= =========================
+
+The load step bench did not place every phase it asked for on commit db40504. At tt the phase
+10 up was not placed, as in the run on commit 32dea72 (183.3 mV). At ff the phase 11 up was held
+at 0.37 of the state instead of 0.6 or more: the beat turned at about 7 MHz, and the bench timed
+the step from a rate that the controller's own steps had changed by then; the droop there was
+225.9 mV, and the phase 01 up, placed, gave 220.2 mV. The stretch row droop_phases_placed read 1
+against 2 at tt and ff. The bench's placement was not changed here.
+
+The load step at 1.98 V and -40 C, outside CI (``signoff sim signoff/demi_droop.toml loadstep
+--corner X --at vdd=1.98 --at temp=-40`` on the tree of commit db40504), grew worse:
+
+========================================== ========================= =========================
+Figure (tt, ss, ff)                        Bound on the next code    Commit db40504
+                                           (note "Cycle at 1 mA at
+                                           1.98 V and -40 C")
+========================================== ========================= =========================
+droop, worst of the two phases             265, 223, 238 mV          345, 523, 245 mV
+settling after the first phase's step      0.68, 2.83, 2.12 us       1.41, 3.71, 2.03 us
+rest phases held as asked at the step      not recorded              1, 1, 1
+========================================== ========================= =========================
+
+At each of the three corners VOUT rang after the step at 8 mA, by up to about 200 mV: from 1.7
+to 3.1 us at tt, from 1.0 to 4.8 us at ss, where it fell to 0.88 V at 2.6 us, and from 1.85 to
+3.7 us at ff. The ringing at 8 mA there was already seen before the proportional law's knee (472
+mV at ss on commit 79512ff); the settling times with the bound on the next code show a slow
+recovery at ss and ff too. No row holds the load step at 1.98 V and -40 C, so CI does not see
+it; the droop row in signoff/pending gives these figures. Its cause was not traced here.
+
+The same run on commit 17c5501, which differs from db40504 only by the load step's 30 minutes,
+stopped the load step at tt and ff at that time-out in its second phase: beside the other loop
+benches on eight cores the two phases took just over 30 minutes.
