@@ -209,9 +209,9 @@ What was not run
   (note "Block benches at the crossings"). There the 1 to 8 mA step droops by 345, 523 and
   245 mV at tt, ss and ff, and VOUT rings at 8 mA by up to about 200 mV for 1.4 to 3.7 us after
   it (``signoff sim signoff/demi_droop.toml loadstep --corner X --at vdd=1.98 --at temp=-40`` on
-  commit db40504; note "Fast corner setup slack lost to the down kick's bound"). The 1 mA rest runs with Gear's integration rule, since
-  at ss there the trapezoidal rule's trajectory missed a cycle that Gear's found (note "Cycle at
-  1 mA at 1.98 V and -40 C").
+  commit db40504; note "Fast corner setup slack lost to the down kick's bound"). The 1 mA rest
+  runs with Gear's integration rule, since at ss there the trapezoidal rule's trajectory missed
+  a cycle that Gear's found (note "Cycle at 1 mA at 1.98 V and -40 C").
 - The full sweep of eight rest phases runs outside CI, with ``make droop-sweep``. CI runs the two
   worst phases at each corner. In the table's run the controller held only one of the two as
   asked at tt and at ff (the row droop_phases_placed): the droop there comes from one placed

@@ -113,8 +113,8 @@ rest phases held as asked at the step      not recorded              1, 1, 1
 
 At each of the three corners VOUT rang after the step at 8 mA, by up to about 200 mV: from 1.7
 to 3.1 us at tt, from 1.0 to 4.8 us at ss, where it fell to 0.88 V at 2.6 us, and from 1.85 to
-3.7 us at ff. The ringing at 8 mA there was already seen before the proportional law's knee (472
-mV at ss on commit 79512ff); the settling times with the bound on the next code show a slow
+3.7 us at ff. The ringing at 8 mA there was already seen before the down kick's bound (472 mV at
+ss on commit 79512ff); the settling times with the bound on the next code show a slow
 recovery at ss and ff too. No row holds the load step at 1.98 V and -40 C, so CI does not see
 it; the droop row in signoff/pending gives these figures. Its cause was not traced here.
 
